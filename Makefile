@@ -1,0 +1,34 @@
+# polarbias-sram build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+TOOLS := xschem ngspice signoff python3
+
+.PHONY: all netlists check-tools check-kit test clean checkerboard
+
+all: netlists
+
+check-tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+check-kit:
+	@test -f $(XSCHEMRC) || { echo "missing kit file: $(XSCHEMRC) (set PDK_ROOT)" >&2; exit 1; }
+	@test -f $(HD_SPICE) || { echo "missing kit file: $(HD_SPICE) (set PDK_ROOT)" >&2; exit 1; }
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 without a netlist when its HOME has no .xschem, so the output is checked
+build/xschem/%.spice: xschem/%.sch | check-tools check-kit
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $<, see build/xschem/$*.log" >&2; exit 1; }
+
+clean:
+	rm -rf build
