@@ -8,9 +8,15 @@ CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TOOLS := xschem ngspice signoff python3
 
-.PHONY: all netlists check-tools check-kit test clean checkerboard
+.PHONY: all netlists stimulus setup check-tools check-kit test checkerboard clean
 
-all: netlists
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STIMULUS := build/stimulus/macro.sp
+
+all: netlists stimulus
+
+setup:
+	@bash scripts/setup.sh
 
 check-tools:
 	@for tool in $(TOOLS); do \
@@ -29,6 +35,24 @@ build/xschem/%.spice: xschem/%.sch | check-tools check-kit
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $<, see build/xschem/$*.log" >&2; exit 1; }
+
+stimulus: $(STIMULUS)
+
+build/stimulus/%.sp: scripts/stimulus.py | check-tools
+	@mkdir -p build/stimulus
+	python3 scripts/stimulus.py $* $@
+
+# the checkerboard and its inverse on the whole macro at the typical corner
+checkerboard: setup all
+	signoff sim signoff/polarbias.toml macro --corner tt
+
+# sign-off on every configuration, the open items, then the script tests
+test: setup all
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	python3 -m pytest -q tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

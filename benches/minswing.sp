@@ -1,0 +1,87 @@
+polarbias-sram minswing: lowest global swing that writes the cell with assist
+
+* The swing is set by a bench source on VG, in place of the swing reference's loop, so
+* that the bisection can move it continuously; the figure is the far-end GWBL level.
+
+.include spice/slice.spice
+
+* supplies and bias pins
+vdd vdd 0 {vdd}
+vbp vbp 0 {vbias}
+vbn vbn 0 {-vbias}
+.param gate=0.9 data=1
+vg vg_source 0 {gate}
+rg vg_source vg 100
+
+* data, driver enable, write mux and word line through sky130_fd_sc_hd buffers
+vdata data_source 0 {data*vdd}
+xdata data_source 0 0 vdd vdd data_bit sky130_fd_sc_hd__buf_2
+vdrven drven_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xdrven drven_source 0 0 vdd vdd drven sky130_fd_sc_hd__buf_4
+vwlwr wlwr_source 0 pwl(0 0 2.2n 0 2.3n {vdd} 2.8n {vdd} 2.9n 0)
+xwlwr wlwr_source 0 0 vdd vdd wlwr sky130_fd_sc_hd__buf_4
+vwwl wwl_source 0 pwl(0 0 3.25n 0 3.35n {vdd} 8n {vdd} 8.1n 0)
+xwwl wwl_source 0 0 vdd vdd wwl0 sky130_fd_sc_hd__buf_4
+
+* one column's write path with the lumped global load
+xdriver data_bit drven 0 0 vg gwbl_near gwblb_near vdd 0 write_driver
+cgwbln gwbl_near 0 165f
+rgwbl gwbl_near gwbl 1.5k
+cgwblf gwbl 0 165f
+cgwblbn gwblb_near 0 165f
+rgwblb gwblb_near gwblb 1.5k
+cgwblbf gwblb 0 165f
+xbias data_bit drven vssl vssr vbp vbn vdd 0 bias_switch
+xslice gwbl gwblb vdd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wlwr 0 vdd 0 vssl vssr vdd 0 slice
+
+* cell and receiver start on the opposite data, global lines at VSS
+.ic v(xslice.xcell0.q)={(1-data)*vdd} v(xslice.xcell0.qb)={data*vdd}
++ v(xslice.lwbl)={(1-data)*vdd} v(xslice.lwblb)={data*vdd}
++ v(gwbl)=0 v(gwblb)=0 v(gwbl_near)=0 v(gwblb_near)=0
+
+.control
+* bisection on VG for each write direction, 10 steps
+let found = vector(2)
+let direction = 0
+while direction < 2
+  let data_value = 1 - direction
+  alterparam data = $&data_value
+  let low = 0.3
+  let high = 1.3
+  let swing = 0
+  let step = 0
+  while step < 10
+    let middle = (low + high) / 2
+    alterparam gate = $&middle
+    reset
+    tran 20p 10n
+    let last = length(time) - 1
+    let q = v(xslice.xcell0.q)[last]
+    let written = q gt 0.9
+    if data_value eq 0
+      let written = q lt 0.5
+    end
+    if written
+      let high = middle
+      meas tran level_one find v(gwbl) at=2.2n
+      meas tran level_zero find v(gwblb) at=2.2n
+      let swing = level_one
+      if data_value eq 0
+        let swing = level_zero
+      end
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let found[direction] = swing * 1000
+  let direction = direction + 1
+end
+let vmin_one = found[0]
+let vmin_zero = found[1]
+echo "vmin_mv = $&vmin_one"
+echo "vmin_mirror_mv = $&vmin_zero"
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. Each case below held for the plan and is covered by
+a run. Severity is the reviewers' grading. The status says what the latest run
+showed; figures name their bench and corner and come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - DR1
+     - A 15 uA buffer cannot hold the swing while 16 columns flip back to back
+       at code 7 (1.44 pC per write), so the swing sags 20 to 40%.
+     - serious
+     - Each line has its own NMOS follower on a shared gate line VG, set by a
+       replica loop that carries only gate current.
+     - ``swing_droop.droop_mv`` at most 25 mV (row ``swing_droop``), and the
+       locked row ``swing_loop_phase_margin``. STATUS_DR1
+   * - DR2
+     - Taps proportional to VDD give 282 mV for code 5 at 1.45 V, so a code
+       calibrated at 1.95 V writes too little after the supply sags.
+     - serious
+     - Absolute taps, VSW = VBP x (CODE + 2) / 2, from a loop on a filtered
+       copy of VBP with nine equal res_high_po units.
+     - ``swing_levels.line_err_mv`` at most 10 mV at 1.45 and 1.95 V, every
+       code (row ``swing_levels``). STATUS_DR2
+   * - DR3
+     - The kit's sf section has the fast NMOS, so rows named SF would run at
+       the easiest write, and slow-NMOS corners were run only cold.
+     - serious
+     - Offset and minimum-swing rows run at both sf and fs, write time at both
+       temperature ends of every corner.
+     - Locked rows ``lwr_offset_sigma``, ``min_swing_mean``,
+       ``min_swing_sigma`` and ``write_time``. STATUS_DR3
+   * - DR4
+     - After full-swing writes, a line left at VDD hands the next low-swing
+       write of the same data several codes too much, so calibration can latch
+       a code that is too low.
+     - serious
+     - A full-swing write returns both global lines to VSS (RZ) at the end of
+       its cycle.
+     - ``write.full_then_low_start_mv`` at most 20 mV and
+       ``write.full_then_low_line_mv`` within 100 +/- 10 mV at code 0
+       (rows ``full_then_low_*``). STATUS_DR4
+   * - DR5
+     - The 50 mV between VDD and VREF must hold the latch offset, the GRBL
+       droop of a 1-read and the kickback of 16 latches.
+     - serious
+     - The LRBL device of the buffer sits at GRBL, VREF is decoupled at every
+       amplifier, and the StrongARM offset sigma is held to 5.5 mV.
+     - ``read.reads_ok`` equal to 2 with the other 15 amplifiers reading the
+       opposite value (row ``read_both_values``), and ``sa_offset.offset_mv``
+       sigma at most 5.5 mV (row ``sense_offset_sigma``). STATUS_DR5
+   * - DR6
+     - With ASSIST low the calibrated code has lost its tilt and VSS raising,
+       so a marginal column fails with no flag.
+     - serious
+     - The control forces full swing whenever the captured ASSIST is low.
+     - ``write.assist_off_swing_v`` at least 1.3 V and
+       ``write.assist_off_written`` equal to 1 (rows ``assist_off_*``). STATUS_DR6
+   * - DR7
+     - Receiver crowbar current during WL_WR adds about 115 fJ per bit and
+       breaks the 50% energy row.
+     - serious
+     - Receiver PMOS with L of 0.5 um, and the term budgeted.
+     - The write bench prints the energy split (``write.energy_*_fj``); the
+       locked row ``write_energy_ratio``. STATUS_DR7
+   * - DR8
+     - The global lines are about 330 fF and 1.5 kohm, not 200 fF and 1 kohm,
+       so read access grows past a fixed SAE.
+     - moderate
+     - Budget 330 fF and 1.5 kohm, size the LVT buffer on that load and time
+       SAE from it.
+     - Locked row ``read_access``. STATUS_DR8
+   * - DR9
+     - Standby leakage at FF, 1.95 V, 105 C is about 2.9 uA, over the 2 uA
+       stretch row.
+     - moderate
+     - A PMOS header on the periphery and array rails raised to VBP in
+       standby, after the specification's rows are built.
+     - Locked stretch row ``standby_leakage``. STATUS_DR9
+   * - DR10
+     - After a long standby VG has decayed, and a write on the same edge as
+       CE rising goes out with almost no swing and no flag.
+     - serious
+     - The control forces full-swing writes for the first 16 cycles after CE
+       is captured high, longer than the swing reference takes to recover.
+     - ``swing_wake.vg_wake_ns`` against the 400 ns window (row
+       ``swing_wake``), and the control bench's wake case. STATUS_DR10
+   * - DR11
+     - The StrongARM offset and the LRBL fall before WL_RD decide a read, but
+       no mismatch run covered them.
+     - serious
+     - Fixed-seed Monte Carlo benches for both.
+     - ``sa_offset.offset_mv`` sigma (row ``sense_offset_sigma``) and
+       ``lrbl.slack_ns`` mean minus 4.5 sigma at least 0 (rows
+       ``lrbl_slack_*``). STATUS_DR11
+   * - DR12
+     - Taking the worse of both write directions, or both rail polarities, per
+       sample folds the distribution and understates the 4.5 sigma tail.
+     - serious
+     - Each sample reports one fixed direction and one fixed polarity with its
+       critical lobe. The mirrored case is a separate figure against the same
+       goal.
+     - ``minswing.vmin_mv`` and ``hold_snm.snm_mv`` (locked rows), and
+       ``minswing.vmin_mirror_mv`` and ``hold_snm.snm_mirror_mv`` (rows
+       ``*_mirror_*``). STATUS_DR12
+   * - DR13
+     - Phase margin was run at code 7 only, where the loop gain is lowest.
+     - moderate
+     - The loop bench runs every code and reports the lowest margin.
+     - Locked row ``swing_loop_phase_margin``. STATUS_DR13
+   * - DR14
+     - FULL and ASSIST were not captured, so a write could change mode within
+       its cycle.
+     - serious
+     - FULL and ASSIST are captured with the other inputs and held for the
+       whole cycle. CODE may change only while no write is under way, and
+       needs the settling time given in the datasheet.
+     - The control bench's case with FULL changing 0.5 ns after the edge
+       (row ``control_checks``). STATUS_DR14
