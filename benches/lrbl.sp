@@ -70,7 +70,7 @@ cq q 0 5f
 .ic v(xslice.xcell0.q)={vdd} v(xslice.xcell0.qb)=0
 
 .control
-tran 20p 30n
+tran 0.1n 30n
 let half = v(vdd)[0] / 2
 
 * LRBL must pass below 0.35 V, where the 3 um LVT buffer sinks about 2 uA and

@@ -51,32 +51,37 @@ cq13 q13 0 5f
 cq14 q14 0 5f
 cq15 q15 0 5f
 
+
+* start awake, as after a long run with CE high: the wake window has its own bench
+.ic v(xmacro.xcontrol.xce.a_1059_315#)=0 v(xmacro.xcontrol.xce.a_891_413#)={vdd}
++ v(xmacro.xcontrol.xdone.a_1059_315#)=0 v(xmacro.xcontrol.xdone.a_891_413#)={vdd}
+
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-tran 0.1n 2005n
+tran 0.5n 1605n
 let last = length(time) - 1
-if time[last] lt 2.0e-6
+if time[last] lt 1.6e-6
   echo "macro: transient stopped at $&time[last] s"
   quit 1
 end
 
-* put the outputs on the 0.1 ns grid to read them by index
+* put the outputs on the 0.5 ns grid to read them by index
 linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* read passes start at cycles 32 (checkerboard) and 64 (inverse); Q is sampled
+* read passes start at cycles 16 (checkerboard) and 48 (inverse); Q is sampled
 * 20 ns after each read's rising edge
 let bits = 0
 let inverse = 0
 while inverse < 2
   let row = 0
   while row < 16
-    let cycle = 32 + 32 * inverse + row
+    let cycle = 16 + 32 * inverse + row
     let sample = (5 + 25 * cycle + 20) * 1e-9
     let column = 0
     while column < 16
-      let level = v(q$&column)[floor(sample / 0.1e-9 + 0.5)]
+      let level = v(q$&column)[floor(sample / 0.5e-9 + 0.5)]
       let got = level gt half
       let sum = row + column + inverse
       let expect = sum - 2 * floor(sum / 2)

@@ -42,7 +42,7 @@ xslice gwbl gwblb vdd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(gwbl)=0 v(gwblb)=0 v(gwbl_near)=0 v(gwblb_near)=0
 
 .control
-* bisection on VG for each write direction, 10 steps
+* bisection on VG for each write direction, 9 steps (2 mV)
 let found = vector(2)
 let direction = 0
 while direction < 2
@@ -52,11 +52,11 @@ while direction < 2
   let high = 1.3
   let swing = 0
   let step = 0
-  while step < 10
+  while step < 9
     let middle = (low + high) / 2
     alterparam gate = $&middle
     reset
-    tran 20p 10n
+    tran 50p 9n
     let last = length(time) - 1
     let q = v(xslice.xcell0.q)[last]
     let written = q gt 0.9

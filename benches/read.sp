@@ -188,7 +188,7 @@ cq15 q15 0 5f
 + v(xcolumn.xslice.xcell1.q)={vdd} v(xcolumn.xslice.xcell1.qb)=0
 
 .control
-tran 20p 55n
+tran 0.1n 55n
 let half = v(vdd)[0] / 2
 
 * access of the 0-read in cycle 0: RWL at 50% to 100 mV below the precharged GRBL

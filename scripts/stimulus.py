@@ -29,10 +29,7 @@ def read_pass(assist=1):
 
 
 def macro_sequence():
-    # The inverse pattern goes in first, at full swing in the wake window after power-up,
-    # so that both low-swing passes flip every cell.
-    return (write_pass(1) + write_pass(0) + read_pass()
-            + write_pass(1) + read_pass())
+    return write_pass(0) + read_pass() + write_pass(1) + read_pass()
 
 
 SEQUENCES = {"macro": macro_sequence}
@@ -69,6 +66,16 @@ def pwl(values):
     return f"pwl({text})"
 
 
+def initial_state(instance="xmacro"):
+    # every cell starts at 0, so the checkerboard flips half of them and its inverse all
+    lines = []
+    for column in range(BITS):
+        for row in range(WORDS):
+            cell = f"{instance}.xcolumn{column}.xslice.xcell{row}"
+            lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}")
+    return lines
+
+
 def deck_lines(name, cycles):
     lines = [f"* {name} stimulus, {len(cycles)} cycles; written by scripts/stimulus.py, do not edit",
              f".param stimulus_cycles={len(cycles)}",
@@ -78,7 +85,7 @@ def deck_lines(name, cycles):
     for pin, values in pin_levels(cycles).items():
         lines.append(f"v{pin.lower()} {pin.lower()}_source 0 {pwl(values)}")
         lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}")
-    return lines
+    return lines + initial_state()
 
 
 def main(argv=None):

@@ -19,10 +19,16 @@ def test_checkerboard_alternates_in_rows_and_columns():
 
 def test_macro_sequence_has_both_patterns_and_reads():
     cycles = stimulus.macro_sequence()
-    assert len(cycles) == 80
-    assert [cycle["we"] for cycle in cycles[32:48]] == [0] * 16
-    assert cycles[16]["data"][1] == 1 and cycles[48]["data"][1] == 0
-    assert [cycle["address"] for cycle in cycles[16:32]] == list(range(16))
+    assert len(cycles) == 64
+    assert [cycle["we"] for cycle in cycles[16:32]] == [0] * 16
+    assert cycles[0]["data"][1] == 1 and cycles[32]["data"][1] == 0
+    assert [cycle["address"] for cycle in cycles[32:48]] == list(range(16))
+
+
+def test_every_cell_starts_at_zero():
+    lines = stimulus.initial_state()
+    assert len(lines) == 256
+    assert lines[0] == ".ic v(xmacro.xcolumn0.xslice.xcell0.q)=0 v(xmacro.xcolumn0.xslice.xcell0.qb)={vdd}"
 
 
 def test_data_changes_ahead_of_the_rising_edge():

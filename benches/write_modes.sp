@@ -1,0 +1,121 @@
+polarbias-sram write_modes: ASSIST low, full swing then low swing, full-swing energy
+
+.include spice/slice.spice
+.include spice/row_decoder.spice
+.include spice/control.spice
+.include benches/write_path.spice
+
+* separate supplies, so that the write energy can be split
+vdd vdd 0 {vdd}
+vdd_driver vdd_driver 0 {vdd}
+vdd_array vdd_array 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_control vdd_control 0 {vdd}
+vdd_reference vdd_reference 0 {vdd}
+vbp vbp_source 0 {vbias}
+rbp vbp_source vbp 20
+cbp vbp 0 20p
+vbn vbn_source 0 {-vbias}
+rbn vbn_source vbn 20
+cbn vbn 0 20p
+
+* pins
+.param code=5 sequence=0
+vcode2 code2_source 0 {floor(code/4)*vdd}
+vcode1 code1_source 0 {(floor(code/2) - 2*floor(code/4))*vdd}
+vcode0 code0_source 0 {(code - 2*floor(code/2))*vdd}
+rcode2 code2_source code2 100
+rcode1 code1_source code1 100
+rcode0 code0_source code0 100
+vclk clk_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 12.4n 25n)
+rclk clk_source clk 100
+vce ce_source 0 {vdd}
+rce ce_source ce 100
+vwe we_source 0 {vdd}
+rwe we_source we 100
+va0 a0 0 0
+va1 a1 0 0
+va2 a2 0 0
+va3 a3 0 0
+
+* sequence 0, code 5: write 1, write 0, write 0 with ASSIST low, write 0 again
+* sequence 1, code 0: write 1 at full swing, then write 1 at low swing
+* sequence 2: write 1 and write 0 at full swing, for the energy reference
+vd d_source 0 pwl(0 {vdd} 20n {vdd} 20.1n {(sequence == 1 ? 1 : 0)*vdd})
+rd d_source d 100
+vassist assist_source 0 pwl(0 {vdd} 45n {vdd} 45.1n {(sequence == 0 ? 0 : 1)*vdd} 70n {(sequence == 0 ? 0 : 1)*vdd} 70.1n {vdd})
+rassist assist_source assist 100
+vfull full_source 0 pwl(0 {(sequence >= 1 ? 1 : 0)*vdd} 20n {(sequence >= 1 ? 1 : 0)*vdd} 20.1n {(sequence == 2 ? 1 : 0)*vdd})
+rfull full_source full 100
+
+* the write path under test
+xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
++ vdd_driver vdd_array vdd_bias vdd_control vdd_reference write_path
+
+.ic v(xpath.xslice.xcell0.q)=0 v(xpath.xslice.xcell0.qb)={vdd}
++ v(xpath.xslice.lwbl)=0 v(xpath.xslice.lwblb)={vdd}
+
+
+* start awake, as after a long run with CE high: the wake window has its own bench
+.ic v(xpath.xcontrol.xce.a_1059_315#)=0 v(xpath.xcontrol.xce.a_891_413#)={vdd}
++ v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
+
+.control
+* sequence 0 at code 5: low-swing writes, ASSIST low, low swing after full swing
+tran 0.1n 106n
+let half = v(vdd)[0] / 2
+
+* energy of the two low-swing writes per bit, every supply
+let p_low = -v(vdd_driver) * i(vdd_driver) - v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
+let p_low_driver = -v(vdd_driver) * i(vdd_driver)
+meas tran e_low_driver integ p_low_driver from=5n to=55n
+meas tran e_low_all integ p_low from=5n to=55n
+let e_low_fj = (e_low_all - e_low_driver) / 2 * 1e15 + e_low_driver / 32 * 1e15
+set energy_low = "$&e_low_fj"
+echo "energy_low_fj = $&e_low_fj"
+
+* ASSIST low forces a full-swing write, and the next low-swing write starts from VSS
+meas tran wlwr_assist_off when v(xpath.wlwr)=$&half rise=3
+meas tran swing_assist_off find v(xpath.gwblb0) at=wlwr_assist_off
+echo "assist_off_swing_v = $&swing_assist_off"
+meas tran q_assist_off find v(xpath.xslice.xcell0.q) at=79n
+let assist_off_written = q_assist_off lt half
+echo "assist_off_written = $&assist_off_written"
+meas tran drven_after_full when v(xpath.drven)=$&half rise=4
+meas tran start_after_full find v(xpath.gwblb0) at=drven_after_full
+meas tran wlwr_after_full when v(xpath.wlwr)=$&half rise=4
+meas tran line_after_full find v(xpath.gwblb0) at=wlwr_after_full
+let start_after_full_mv = start_after_full * 1000
+let line_after_full_mv = line_after_full * 1000
+echo "start_after_full_mv = $&start_after_full_mv"
+echo "line_after_full_mv = $&line_after_full_mv"
+
+* sequence 2: full-swing writes for the energy reference
+alterparam sequence = 2
+reset
+tran 0.1n 56n
+let p_all = -v(vdd_driver) * i(vdd_driver) - v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
+let p_full_driver = -v(vdd_driver) * i(vdd_driver)
+meas tran e_full_driver integ p_full_driver from=5n to=55n
+meas tran e_full_all integ p_all from=5n to=55n
+let e_full_fj = (e_full_all - e_full_driver) / 2 * 1e15 + e_full_driver / 32 * 1e15
+echo "energy_full_fj = $&e_full_fj"
+let ratio = $energy_low / e_full_fj * 100
+echo "write_ratio_code5_pct = $&ratio"
+
+* sequence 1 at code 0: a full-swing write, then a low-swing write of the same data
+alterparam sequence = 1
+alterparam code = 0
+reset
+tran 0.1n 56n
+let half = v(vdd)[0] / 2
+meas tran drven_low when v(xpath.drven)=$&half rise=2
+meas tran start_low find v(xpath.gwbl0) at=drven_low
+meas tran wlwr_low when v(xpath.wlwr)=$&half rise=2
+meas tran line_low find v(xpath.gwbl0) at=wlwr_low
+let full_then_low_start_mv = start_low * 1000
+let full_then_low_line_mv = line_low * 1000
+echo "full_then_low_start_mv = $&full_then_low_start_mv"
+echo "full_then_low_line_mv = $&full_then_low_line_mv"
+.endc
+.end

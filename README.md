@@ -1,0 +1,88 @@
+# polarbias-sram
+
+polarbias-sram is a 16-word by 16-bit 8T SRAM macro on SKY130 for an industrial
+motor-control chip. It holds trip tables and fault logs at 40 MHz over -40 to
+105 C and a 1.45 to 1.95 V supply. Writes use a low swing on the global write
+bit-lines, and a non-strobed local write receiver (NS-LWR) in each column's
+assist cell restores full swing on the short local bit-lines. During a write,
+the column's VSSL and VSSR rails move to +100 and -100 mV with the data, which
+tilts the receiver towards the right decision and gives the written cell VSS
+raising and a negative bit-line. The swing is set by a code (VSW = (CODE + 2) x
+50 mV), which a calibration state machine chooses at start-up. The technique
+follows Sharma et al., "Ultra Low Power Litho Friendly Local Assist Circuitry
+For Variability Resilient 8T SRAM", sections II and III.
+
+```
+ CLK CE WE A[3:0]                      D[15:0]         CODE[2:0] FULL  ASSIST VBP VBN
+      |                                   |                 |               |
+ +----v------------+   WWL[15:0]   +------v-------+  VG  +--v--------------+ +v-----------+
+ | control         |   RWL[15:0]   | write_driver |<-----| swing_reference | | bias_switch|
+ | row_decoder     |-------------->| x16, NMOS    |      | loop, replica,  | | x16        |
+ | (hd cells)      |  WLWR WLRD    | followers    |      | nine-unit string| +--+------+--+
+ +--------+--------+  PCHL RDEN    +--+-------+---+      +-----------------+    |      |
+          |           SAE PCHGB       | GWBL  | GWBLB (31 blocks + 512-row wire, lumped)
+          |                        +--v-------v----------------------------v------v--+
+          |                        | slice x16: assist (NS-LWR, write mux, VSSL VSSR  |
+          |                        |            read buffer, LRBL precharge, footer)  |
+          |                        |            16 x bitcell8t on LWBL LWBLB LRBL     |
+          |                        +---------------------+----------------------------+
+          |                                              | GRBL (31 blocks + wire, lumped)
+          +------------------------------------> +-------v-------+
+                                                 | sense_amp x16 |<- VREF
+                                                 +-------+-------+
+                                                         v Q[15:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+Two commands do all the set-up and run on a fresh machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make checkerboard` | Builds the netlists and writes the checkerboard and its inverse to the whole macro at the typical corner, then prints `bits_ok` (512 is a pass). |
+| `make test` | Builds everything, runs `signoff run` on each configuration in `signoff/`, prints the open items of `signoff/pending`, and runs the tests of the measurement scripts. |
+
+The sign-off command `signoff` is a tool that the project needs, next to
+ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which holds every
+unmet figure and every part of the specification that is not built yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.45 to 1.95 V supply, ground and substrate |
+| VBP, VBN | bias | +100 mV and -100 mV rails. VBP is also the swing reference's input |
+| VREF | bias | sense reference, VDD - 50 mV |
+| CLK | input | 40 MHz clock. An access starts at its rising edge |
+| CE | input | 1 enables accesses, 0 is standby |
+| WE | input | 1 writes, 0 reads |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| CODE[2:0] | input | swing code, VSW = (CODE + 2) x 50 mV |
+| FULL | input | full-swing write |
+| ASSIST | input | differential VSS bias on writes. Low forces full swing |
+
+CE, WE, A, D, FULL and ASSIST are captured at the rising edge of CLK and hold
+for the whole cycle. After CE is captured high following standby, the first 16
+cycles write at full swing while the swing reference recovers. CODE must not
+change during a write, and a new code is valid once VG has settled (see
+doc/datasheet.rst).
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| xschem/ | leaf cells (bitcell8t, assist, bias_switch, write_driver, sense_amp, swing_reference) |
+| spice/ | slice, row_decoder, control, column, polarbias_sram |
+| benches/ | ngspice decks and bench fixtures |
+| scripts/ | stimulus generator, measurement scripts, set-up |
+| signoff/ | configuration, the locked limits copy, pending items |
+| doc/ | datasheet, design review table, failure log, CPU time |
+| tests/ | tests of the scripts, with their cases |
