@@ -46,7 +46,7 @@ cwlwblb lwblb 0 7f
 .ic v(lwbl)={(1-data)*vdd} v(lwblb)={data*vdd}
 
 .control
-* bisection on dv for each data value, 10 steps from +/-150 mV
+* bisection on dv for each data value, 9 steps from +/-150 mV
 let trips = vector(2)
 let direction = 0
 while direction < 2
@@ -55,11 +55,11 @@ while direction < 2
   let low = -0.15
   let high = 0.15
   let step = 0
-  while step < 10
+  while step < 9
     let middle = (low + high) / 2
     alterparam dv = $&middle
     reset
-    tran 20p 4n
+    tran 50p 4n
     let decided = v(lwbl)[length(v(lwbl))-1] - v(lwblb)[length(v(lwblb))-1]
     if decided gt 0
       let high = middle

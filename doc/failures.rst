@@ -16,6 +16,83 @@ Global lines high at the first write
    power-up the macro is in the wake window, whose full-swing writes end with
    the return to VSS.
 
+Swing reference
+---------------
+
+Bias mirror without headroom
+   With standard-Vt PMOS mirrors and inputs at L of 1 to 2 um, the bias needed
+   a source-gate voltage of 1.08 to 1.13 V, so the tail sat at 1.23 V with no
+   headroom at 1.45 V. Fix: LVT mirror PMOS and a wide input pair.
+
+LVT pair in triode
+   An LVT input pair over LVT loads ran in triode at fs and ff and left up to
+   15 mV at the feedback node. Fix: standard-Vt wide inputs over wide LVT loads.
+
+Amplifier gain too low
+   A gain of about 74 left the feedback node 2 to 7 mV off, which the string
+   multiplies by 4.5 at the code-7 tap. Fix: NMOS cascodes with matched bias and
+   an L of 8 um PMOS mirror. An uncascoded copy stage added a constant 2.5 mV,
+   fixed by its own cascode.
+
+One replica current density for every code
+   Three nanoseconds into a write the far-end line still draws 6.5 uA at code 0
+   and 12.9 uA at code 7, because it charges through 1.5 kohm, so a fixed
+   density gave a 47 mV spread over the codes. Fix: a resistor from the driven
+   tap to VSS (more replica current at high codes) and a replica of the line
+   resistance. At 1.45 V the line also lagged by 0.25 ns, fixed by a replica of
+   the data switch.
+
+Line level at ff and sf (open)
+   The far-end level is 26 mV high at ff and 15 mV low at sf against the 10 mV
+   row, while tt meets it at 1.45 and 1.95 V (``swing_levels`` runs at each
+   corner). The replica tracks the follower but not the data switch and the
+   and2 gate's corner spread. Open, listed in signoff/pending.
+
+VG at ss above its budget (open)
+   VG at code 7, ss, 1.45 V is 1.278 V against the 1.15 V budget
+   (``swing_loop`` at ss). With W=4 LVT followers the line needs this VG, and
+   the amplifier's PMOS output keeps only 0.17 V across it. Followers of W=8
+   and W=16 were tried and moved the spread little, because the kick on VG
+   grows with the width.
+
+Recovery from standby (open)
+   VG takes 3.6 us at tt and 8.3 us at ss to settle after CE rises
+   (``swing_wake``), far beyond the 16-cycle full-swing window of the control.
+   The loop is slew-limited by its 0.6 uA bias on 2 pF. A wake boost of the
+   loop current, or a longer window, is needed. Open, listed in
+   signoff/pending.
+
+Control and simulation time
+---------------------------
+
+Delay stages lost in an edit
+   Cutting the control's output drivers from pairs of buf_16 to one buf_8 also
+   removed the second stage of the WLRD and SAE delay chains, whose instances
+   had the same names, and the write bench's operating point failed on a
+   floating node. Fix: the edit now matches the driver lines only.
+
+Whole-macro run time (missed)
+   The first whole-macro run had not finished 80 cycles after 26 CPU minutes,
+   against a budget of 15. Cause: about 5,900 transistors at about 8 us each per
+   Newton iteration, 35 iterations per nanosecond, and 60 s of subcircuit
+   expansion. Attempts: the control's 14 buf_16 output drivers became buf_4
+   and buf_8 (616 to 148 transistors); the print step went from 0.1 to 0.5 ns,
+   which had capped the time step; the pattern dropped its full-swing prefill
+   pass (80 to 64 cycles) and starts from a settled operating point. Gear
+   integration and looser absolute tolerances were tried and gave no gain. The
+   measured time of the run after these changes is in doc/cpu_time.rst.
+
+One large fixture subcircuit
+   The write bench's fixture was one subcircuit holding all 16 drivers and
+   their loads, and ngspice spent 330 s expanding it before the first time
+   point. Fix: one small subcircuit for each driver and its line, repeated 16
+   times.
+
+Print step capping the time step
+   A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took
+   614 time points. Fix: 0.1 ns in the read and write benches, 0.5 ns in the
+   macro, where the reads are sampled on that grid.
+
 Measurement scripts
 -------------------
 
