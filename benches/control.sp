@@ -133,11 +133,12 @@ while k < 32
   let k = k + 1
 end
 
-* check FULLQ as a level over each cycle, once it has settled
+* check FULLQ as a level from 3 ns, after DRVEN rises at every corner, to the
+* next edge
 let k = 0
 while k < 32
   if expect_fullq[k] < 2
-    let from = first + period*k + 1.5e-9
+    let from = first + period*k + 3e-9
     let to = first + period*(k + 1)
     let inside = (time ge from)*(time le to)
     let low = minimum(v(fullq)*inside + 10*(1 - inside))

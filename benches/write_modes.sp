@@ -66,11 +66,12 @@ tran 0.1n 106n
 let half = v(vdd)[0] / 2
 
 * energy of the two low-swing writes per bit, every supply
-let p_low = -v(vdd_driver) * i(vdd_driver) - v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
-let p_low_driver = -v(vdd_driver) * i(vdd_driver)
-meas tran e_low_driver integ p_low_driver from=5n to=55n
-meas tran e_low_all integ p_low from=5n to=55n
-let e_low_fj = (e_low_all - e_low_driver) / 2 * 1e15 + e_low_driver / 32 * 1e15
+* the drivers, control and reference serve 16 bits, the slice and its rails one
+let p_low_shared = -v(vdd_driver) * i(vdd_driver) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
+let p_low_column = -v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
+meas tran e_low_shared integ p_low_shared from=5n to=55n
+meas tran e_low_column integ p_low_column from=5n to=55n
+let e_low_fj = (e_low_shared / 32 + e_low_column / 2) * 1e15
 set energy_low = "$&e_low_fj"
 echo "energy_low_fj = $&e_low_fj"
 
@@ -94,11 +95,11 @@ echo "line_after_full_mv = $&line_after_full_mv"
 alterparam sequence = 2
 reset
 tran 0.1n 56n
-let p_all = -v(vdd_driver) * i(vdd_driver) - v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
-let p_full_driver = -v(vdd_driver) * i(vdd_driver)
-meas tran e_full_driver integ p_full_driver from=5n to=55n
-meas tran e_full_all integ p_all from=5n to=55n
-let e_full_fj = (e_full_all - e_full_driver) / 2 * 1e15 + e_full_driver / 32 * 1e15
+let p_full_shared = -v(vdd_driver) * i(vdd_driver) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
+let p_full_column = -v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
+meas tran e_full_shared integ p_full_shared from=5n to=55n
+meas tran e_full_column integ p_full_column from=5n to=55n
+let e_full_fj = (e_full_shared / 32 + e_full_column / 2) * 1e15
 echo "energy_full_fj = $&e_full_fj"
 let ratio = $energy_low / e_full_fj * 100
 echo "write_ratio_code5_pct = $&ratio"

@@ -22,7 +22,7 @@ showed; figures name their bench and corner and come from the schematic.
      - Each line has its own NMOS follower on a shared gate line VG, set by a
        replica loop that carries only gate current.
      - ``swing_droop.droop_mv`` at most 25 mV (row ``swing_droop``), and the
-       locked row ``swing_loop_phase_margin``. STATUS_DR1
+       locked row ``swing_loop_phase_margin``. Met: 2.6 mV at tt in the whole run; 0.9 to 3.2 mV at the other corners in single runs. Phase margin at least 73 degrees.
    * - DR2
      - Taps proportional to VDD give 282 mV for code 5 at 1.45 V, so a code
        calibrated at 1.95 V writes too little after the supply sags.
@@ -30,7 +30,7 @@ showed; figures name their bench and corner and come from the schematic.
      - Absolute taps, VSW = VBP x (CODE + 2) / 2, from a loop on a filtered
        copy of VBP with nine equal res_high_po units.
      - ``swing_levels.line_err_mv`` at most 10 mV at 1.45 and 1.95 V, every
-       code (row ``swing_levels``). STATUS_DR2
+       code (row ``swing_levels``). Open: 6.2 and 7.2 mV at tt, 5.2 and 7.4 mV at ss, but 26.3 mV at ff, 14.9 mV at sf and 14.6 mV at fs. Listed in signoff/pending.
    * - DR3
      - The kit's sf section has the fast NMOS, so rows named SF would run at
        the easiest write, and slow-NMOS corners were run only cold.
@@ -38,7 +38,7 @@ showed; figures name their bench and corner and come from the schematic.
      - Offset and minimum-swing rows run at both sf and fs, write time at both
        temperature ends of every corner.
      - Locked rows ``lwr_offset_sigma``, ``min_swing_mean``,
-       ``min_swing_sigma`` and ``write_time``. STATUS_DR3
+       ``min_swing_sigma`` and ``write_time``. Offset sigma 11.0 mV at sf and 11.5 mV at fs (met). Write time at most 2.92 ns, at ss and -40 C (met). Minimum swing misses its goal at fs (356 mV). Listed in signoff/pending.
    * - DR4
      - After full-swing writes, a line left at VDD hands the next low-swing
        write of the same data several codes too much, so calibration can latch
@@ -48,44 +48,44 @@ showed; figures name their bench and corner and come from the schematic.
        its cycle.
      - ``write.full_then_low_start_mv`` at most 20 mV and
        ``write.full_then_low_line_mv`` within 100 +/- 10 mV at code 0
-       (rows ``full_then_low_*``). STATUS_DR4
+       (rows ``full_then_low_*``). Met at tt: the line starts at -7.2 mV and settles at 93.2 mV.
    * - DR5
      - The 50 mV between VDD and VREF must hold the latch offset, the GRBL
        droop of a 1-read and the kickback of 16 latches.
      - serious
      - The LRBL device of the buffer sits at GRBL, VREF is decoupled at every
        amplifier, and the StrongARM offset sigma is held to 5.5 mV.
-     - ``read.reads_ok`` equal to 2 with the other 15 amplifiers reading the
+     - ``read.reads_ok`` equal to 2 at ss with the other 15 amplifiers reading the
        opposite value (row ``read_both_values``), and ``sa_offset.offset_mv``
-       sigma at most 5.5 mV (row ``sense_offset_sigma``). STATUS_DR5
+       sigma at most 5.5 mV (row ``sense_offset_sigma``). Met: both values read at ss, and 80 of 80 reads at all five corners on the sense bench. Offset sigma 2.9 mV at tt (3.0 and 3.1 mV at ss and ff in single runs). The fix also needed 250 fF on GRBL at the amplifier, so that the kickback is equal on both inputs.
    * - DR6
      - With ASSIST low the calibrated code has lost its tilt and VSS raising,
        so a marginal column fails with no flag.
      - serious
      - The control forces full swing whenever the captured ASSIST is low.
      - ``write.assist_off_swing_v`` at least 1.3 V and
-       ``write.assist_off_written`` equal to 1 (rows ``assist_off_*``). STATUS_DR6
+       ``write.assist_off_written`` equal to 1 (rows ``assist_off_*``). Met at tt: the line reaches 1.71 V and the cell is written.
    * - DR7
      - Receiver crowbar current during WL_WR adds about 115 fJ per bit and
        breaks the 50% energy row.
      - serious
      - Receiver PMOS with L of 0.5 um, and the term budgeted.
      - The write bench prints the energy split (``write.energy_*_fj``); the
-       locked row ``write_energy_ratio``. STATUS_DR7
+       locked row ``write_energy_ratio``. Printed: 558 fJ per bit at tt and -40 C, of which the control takes 200 fJ and the global lines 198 fJ. The locked energy row waits for the calibrated bench, which is not built yet.
    * - DR8
      - The global lines are about 330 fF and 1.5 kohm, not 200 fF and 1 kohm,
        so read access grows past a fixed SAE.
      - moderate
      - Budget 330 fF and 1.5 kohm, size the LVT buffer on that load and time
        SAE from it.
-     - Locked row ``read_access``. STATUS_DR8
+     - Locked row ``read_access``. Met: 2.15 ns at ss and -40 C, 1.38 ns at 105 C, with the lumped 330 fF and 1.5 kohm.
    * - DR9
      - Standby leakage at FF, 1.95 V, 105 C is about 2.9 uA, over the 2 uA
        stretch row.
      - moderate
      - A PMOS header on the periphery and array rails raised to VBP in
        standby, after the specification's rows are built.
-     - Locked stretch row ``standby_leakage``. STATUS_DR9
+     - Locked stretch row ``standby_leakage``. Missed (stretch): 17.1 uA at ff, 1.95 V, 105 C. The header and raised rails are not built yet.
    * - DR10
      - After a long standby VG has decayed, and a write on the same edge as
        CE rising goes out with almost no swing and no flag.
@@ -93,15 +93,14 @@ showed; figures name their bench and corner and come from the schematic.
      - The control forces full-swing writes for the first 16 cycles after CE
        is captured high, longer than the swing reference takes to recover.
      - ``swing_wake.vg_wake_ns`` against the 400 ns window (row
-       ``swing_wake``), and the control bench's wake case. STATUS_DR10
+       ``swing_wake``), and the control bench's wake case. Open: VG needs 3.6 us at tt and 8.3 us at ss, far more than the 400 ns window. The loop needs a wake boost. Listed in signoff/pending.
    * - DR11
      - The StrongARM offset and the LRBL fall before WL_RD decide a read, but
        no mismatch run covered them.
      - serious
      - Fixed-seed Monte Carlo benches for both.
-     - ``sa_offset.offset_mv`` sigma (row ``sense_offset_sigma``) and
-       ``lrbl.slack_ns`` mean minus 4.5 sigma at least 0 (rows
-       ``lrbl_slack_*``). STATUS_DR11
+     - ``sa_offset.offset_mv`` sigma (row ``sense_offset_sigma``), and a
+       bench of LRBL against WL_RD at mean plus 4.5 sigma. Offset met (see DR5). The LRBL Monte Carlo is not built yet and is listed in signoff/pending.
    * - DR12
      - Taking the worse of both write directions, or both rail polarities, per
        sample folds the distribution and understates the 4.5 sigma tail.
@@ -111,12 +110,12 @@ showed; figures name their bench and corner and come from the schematic.
        goal.
      - ``minswing.vmin_mv`` and ``hold_snm.snm_mv`` (locked rows), and
        ``minswing.vmin_mirror_mv`` and ``hold_snm.snm_mirror_mv`` (rows
-       ``*_mirror_*``). STATUS_DR12
+       ``*_mirror_*``). Hold SNM met for both polarities at every corner (worst 374 - 4.5 x 29.9 mV at sf). Minimum swing misses for both directions at fs. Listed in signoff/pending.
    * - DR13
      - Phase margin was run at code 7 only, where the loop gain is lowest.
      - moderate
      - The loop bench runs every code and reports the lowest margin.
-     - Locked row ``swing_loop_phase_margin``. STATUS_DR13
+     - Locked row ``swing_loop_phase_margin``. Met: the lowest margin is 73.0 degrees, at code 0 at ff.
    * - DR14
      - FULL and ASSIST were not captured, so a write could change mode within
        its cycle.
@@ -125,4 +124,4 @@ showed; figures name their bench and corner and come from the schematic.
        whole cycle. CODE may change only while no write is under way, and
        needs the settling time given in the datasheet.
      - The control bench's case with FULL changing 0.5 ns after the edge
-       (row ``control_checks``). STATUS_DR14
+       (row ``control_checks``). CONTROL_STATUS

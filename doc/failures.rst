@@ -62,6 +62,36 @@ Recovery from standby (open)
    loop current, or a longer window, is needed. Open, listed in
    signoff/pending.
 
+Sense amplifier
+---------------
+
+Kickback on a bare GRBL
+   The offset search could not bracket +/-60 mV. Cause: the lumped load puts
+   the 330 fF behind 1.5 kohm, so the amplifier's end of GRBL has only about
+   20 fF, and the input pair's kickback dipped it about 280 mV while VREF sat on
+   4 pF. Fix: 250 fF of cap_mim_m3_1 on GRBL at the amplifier, equal to its
+   share of VREF's decoupling. A matching series resistor in front of the VREF
+   gate instead left offsets of -15 to +21 mV over the corners.
+
+Offset of 20 to 30 mV sigma
+   The reset PMOS were still on while the tail turned on, and the output latch
+   kicked the latch nodes. Fix: the tail fires two gate delays after SAE, and
+   the latch nodes are buffered into a NOR latch. A strong tail then still gave
+   10 to 16 mV, because with the inputs 25 mV below VDD the pair left
+   saturation early and the latch NMOS offset reached the input. Fix: a weak
+   tail (1/0.5), latch NMOS at 2/0.5 and output-reset PMOS at L of 2 um.
+
+Reset too slow at ss
+   With every reset PMOS at L of 2 um, every Q stuck at 1 at ss. Fix: the
+   input-node resets at L of 0.5 um. A tail of L 1 um had not decided 3 ns after
+   SAE at fs, fixed with 1/0.5.
+
+VREF pumped by the latches
+   With a W=16 pair and a second VREF capacitor, the charge that 16 latches
+   returned when SAE fell left VREF about 40 mV high at the next strobe, and the
+   1-read margin fell to 7 mV. Fix: half the pair width and one VREF capacitor.
+   The margin is 47 to 51 mV over the corners (``sense`` bench).
+
 Control and simulation time
 ---------------------------
 
@@ -81,6 +111,19 @@ Whole-macro run time (missed)
    pass (80 to 64 cycles) and starts from a settled operating point. Gear
    integration and looser absolute tolerances were tried and gave no gain. The
    measured time of the run after these changes is in doc/cpu_time.rst.
+
+Whole-macro runs killed for memory
+   In the first whole CI run the kernel killed three of the five whole-macro
+   runs. Cause: each holds about 4 GB, and with the write and standby runs
+   beside them the 24 GB machine ran out. Fix: the CI script adds 16 GB of swap
+   when the machine has less than 40 GB of memory and swap together.
+
+Shared energy counted once per column
+   The write-modes bench gave a write energy ratio of 85% at code 5. Cause: the
+   energy of the control and the swing reference, which serve all 16 bits, was
+   divided by the two writes alone and so counted 16 times. Fix: the drivers,
+   control and reference are divided by 32 bit writes, the slice and its rails
+   by 2.
 
 One large fixture subcircuit
    The write bench's fixture was one subcircuit holding all 16 drivers and

@@ -9,7 +9,7 @@ x2 middle VSS VSS VDD VDD X sky130_fd_sc_hd__inv_1
 .subckt control CLK CE WE FULL ASSIST A0 A1 A2 A3 AQ0 AQ1 AQ2 AQ3 WEN REN DRVEN FULLQ
 + BIASEN RZ WLWR WLRD PCHL RDEN PCHGB SAE VDD VSS
 
-* buffer the clock, clkbuf_8 for 15 flops, a latch and the pulse gates
+* buffer the clock, clkbuf_8 for 14 flops, a latch and the pulse gates
 xclock CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_8
 
 * capture the access inputs

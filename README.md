@@ -35,7 +35,39 @@ For Variability Resilient 8T SRAM", sections II and III.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is schematic (no layout is drawn yet) and comes from the
+whole `signoff run` of 2026-12-21 (`make test`), unless the Run column names a
+`signoff sim` run. The full table of that run is build/signoff/polarbias/spec/table.md.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | MACRO_TT | tt | MACRO_TT_STATUS |
+| The same at every corner | 512 | MACRO_CORNERS | ss, ff, sf, fs | MACRO_CORNERS_STATUS |
+| Read access, RWL to a 100 mV drop on GRBL | at most 4 ns | 2.15 ns | ss, -40 C (1.38 ns at 105 C) | met |
+| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.92 ns | ss, -40 C (0.80 to 2.57 ns elsewhere) | met |
+| NS-LWR offset sigma, bias on | at most 20 mV | 11.5 mV | fs (11.0 mV at sf), 30 samples | met |
+| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 356 mV | fs, -40 C (169 + 4.5 x 41.5), 30 samples | missed, listed |
+| Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C (374 - 4.5 x 29.9), 30 samples | met |
+| Write energy at the calibrated code | at most 50% of full swing | not built | | listed |
+| Supply power, 40 MHz, writes and reads | at most 0.6 mW | not built | | listed |
+| Standby leakage, stretch | at most 2 uA | 17.1 uA | ff, 1.95 V, 105 C | stretch, missed |
+| Swing loop phase margin, lowest code | at least 60 degrees | 73.0 degrees | ff, code 0 | met |
+| Model against transistors, calibration logic | | not built | | listed |
+
+Design-review runs of the project's own:
+
+| Case | Figure | Result | Status |
+|---|---|---|---|
+| Back-to-back writes at code 7 | swing droop, at most 25 mV | 2.6 mV at tt | met |
+| Absolute taps | line error, at most 10 mV | 6.2 and 7.2 mV at tt (1.45, 1.95 V), 26.3 mV at ff | missed at ff, sf, fs, listed |
+| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | MODES_DR4 | MODES_DR4_STATUS |
+| ASSIST low | full-swing line, at least 1.3 V | MODES_DR6 | MODES_DR6_STATUS |
+| Write energy split, code 5 | per bit | 558 fJ at tt, -40 C: global lines 198, local lines and receiver 82, rails 57, control 200, reference 21 | printed |
+| Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
+| Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
+| Recovery after standby | VG settled within 400 ns | 3.6 us at tt | missed, listed |
+| Control logic cases | 0 failed | CONTROL_CHECKS | CONTROL_STATUS |
+
 
 ## Quick start
 
