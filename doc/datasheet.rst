@@ -70,19 +70,19 @@ Timing
    * - CLK rising to DRVEN
      - tt / ss
      - 0.88 / 2.17 ns
-     - schematic, control bench, single runs
+     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
    * - CLK rising to WL_WR
      - tt / ss
      - 2.26 / 5.59 ns
-     - schematic, control bench, single runs
+     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
    * - WL_WR width
      - tt / ss
      - 0.41 / 0.98 ns
-     - schematic, control bench, single runs
+     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
    * - REN to SAE
      - tt / ss
      - 1.46 / 3.62 ns
-     - schematic, control bench, single runs
+     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
 
 Use
 ---

@@ -101,6 +101,12 @@ Delay stages lost in an edit
    had the same names, and the write bench's operating point failed on a
    floating node. Fix: the edit now matches the driver lines only.
 
+WL_WR short of VDD
+   After the output drivers were cut, the control bench failed in all 25 write
+   cycles of its whole-run case: WL_WR, a 0.30 ns pulse behind a buf_4 on
+   120 fF with edges of about 400 ps, no longer reached 90% of VDD. Fix: WL_WR
+   alone is driven by buf_16 again, the only short pulse among the outputs.
+
 Whole-macro run time (missed)
    The first whole-macro run had not finished 80 cycles after 26 CPU minutes,
    against a budget of 15. Cause: about 5,900 transistors at about 8 us each per

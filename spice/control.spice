@@ -106,12 +106,12 @@ xwidth8 width7 write_close VDD VSS control_delay
 * A spare inverter loads the chain, a trim finer than one unit.
 xwidth_trim width4 VSS VSS VDD VDD width_trim sky130_fd_sc_hd__inv_1
 
-* shape WLWR, buf_4 for 120 fF
+* shape WLWR, buf_16 for 120 fF, so that the short pulse still reaches VDD
 * The NOR raises WLWR through two series PMOS, which are slowest at ss, so the
 * width grows less than the chain from ff to ss.
 xwlwr_pulse write_open_n write_close VSS VSS VDD VDD wlwr_pulse sky130_fd_sc_hd__nor2_1
 xwlwr_drive wlwr_pulse VSS VSS VDD VDD wlwr_drive sky130_fd_sc_hd__buf_4
-xwlwr wlwr_drive VSS VSS VDD VDD WLWR sky130_fd_sc_hd__buf_4
+xwlwr wlwr_drive VSS VSS VDD VDD WLWR sky130_fd_sc_hd__buf_16
 
 * delay WEN until the receiver resolves, buf_8 for 40 fF
 xwen1 write_close wen1 VDD VSS control_delay
