@@ -9,24 +9,24 @@ Write path
 ----------
 
 Global lines high at the first write
-   The first write bench started with both global lines at 1.68 V, and the
-   low-swing write carried that level instead of its tap. Cause: a line that
-   no driver holds settles at the level set by the off PMOS pull-up's leakage
-   in the operating point. Fix: benches start the lines at VSS, and after
-   power-up the macro is in the wake window, whose full-swing writes end with
-   the return to VSS.
+   The first write bench started with both global lines at 1.68 V, and the low-
+   swing write carried that level instead of its tap. Cause: a line that no
+   driver holds settles at the level set by the off PMOS pull-up's leakage in
+   the operating point. Fix: benches start the lines at VSS, and after power-up
+   the macro is in the wake window, whose full-swing writes end with the return
+   to VSS.
 
 Swing reference
 ---------------
 
 Bias mirror without headroom
-   With standard-Vt PMOS mirrors and inputs at L of 1 to 2 um, the bias needed
-   a source-gate voltage of 1.08 to 1.13 V, so the tail sat at 1.23 V with no
+   With standard-Vt PMOS mirrors and inputs at L of 1 to 2 um, the bias needed a
+   source-gate voltage of 1.08 to 1.13 V, so the tail sat at 1.23 V with no
    headroom at 1.45 V. Fix: LVT mirror PMOS and a wide input pair.
 
 LVT pair in triode
-   An LVT input pair over LVT loads ran in triode at fs and ff and left up to
-   15 mV at the feedback node. Fix: standard-Vt wide inputs over wide LVT loads.
+   An LVT input pair over LVT loads ran in triode at fs and ff and left up to 15
+   mV at the feedback node. Fix: standard-Vt wide inputs over wide LVT loads.
 
 Amplifier gain too low
    A gain of about 74 left the feedback node 2 to 7 mV off, which the string
@@ -45,46 +45,44 @@ One replica current density for every code
 Line level at ff and sf (open)
    The far-end level is 26 mV high at ff and 15 mV low at sf against the 10 mV
    row, while tt meets it at 1.45 and 1.95 V (``swing_levels`` runs at each
-   corner). The replica tracks the follower but not the data switch and the
-   and2 gate's corner spread. Open, listed in signoff/pending.
+   corner). The replica tracks the follower but not the data switch and the and2
+   gate's corner spread. Open, listed in signoff/pending.
 
 VG at ss above its budget (open)
-   VG at code 7, ss, 1.45 V is 1.278 V against the 1.15 V budget
-   (``swing_loop`` at ss). With W=4 LVT followers the line needs this VG, and
-   the amplifier's PMOS output keeps only 0.17 V across it. Followers of W=8
-   and W=16 were tried and moved the spread little, because the kick on VG
-   grows with the width.
+   VG at code 7, ss, 1.45 V is 1.278 V against the 1.15 V budget (``swing_loop``
+   at ss). With W=4 LVT followers the line needs this VG, and the amplifier's
+   PMOS output keeps only 0.17 V across it. Followers of W=8 and W=16 were tried
+   and moved the spread little, because the kick on VG grows with the width.
 
 Recovery from standby (open)
    VG takes 3.6 us at tt and 8.3 us at ss to settle after CE rises
    (``swing_wake``), far beyond the 16-cycle full-swing window of the control.
-   The loop is slew-limited by its 0.6 uA bias on 2 pF. A wake boost of the
-   loop current, or a longer window, is needed. Open, listed in
-   signoff/pending.
+   The loop is slew-limited by its 0.6 uA bias on 2 pF. A wake boost of the loop
+   current, or a longer window, is needed. Open, listed in signoff/pending.
 
 Sense amplifier
 ---------------
 
 Kickback on a bare GRBL
-   The offset search could not bracket +/-60 mV. Cause: the lumped load puts
-   the 330 fF behind 1.5 kohm, so the amplifier's end of GRBL has only about
-   20 fF, and the input pair's kickback dipped it about 280 mV while VREF sat on
-   4 pF. Fix: 250 fF of cap_mim_m3_1 on GRBL at the amplifier, equal to its
-   share of VREF's decoupling. A matching series resistor in front of the VREF
-   gate instead left offsets of -15 to +21 mV over the corners.
+   The offset search could not bracket +/-60 mV. Cause: the lumped load puts the
+   330 fF behind 1.5 kohm, so the amplifier's end of GRBL has only about 20 fF,
+   and the input pair's kickback dipped it about 280 mV while VREF sat on 4 pF.
+   Fix: 250 fF of cap_mim_m3_1 on GRBL at the amplifier, equal to its share of
+   VREF's decoupling. A matching series resistor in front of the VREF gate
+   instead left offsets of -15 to +21 mV over the corners.
 
 Offset of 20 to 30 mV sigma
    The reset PMOS were still on while the tail turned on, and the output latch
    kicked the latch nodes. Fix: the tail fires two gate delays after SAE, and
    the latch nodes are buffered into a NOR latch. A strong tail then still gave
-   10 to 16 mV, because with the inputs 25 mV below VDD the pair left
-   saturation early and the latch NMOS offset reached the input. Fix: a weak
-   tail (1/0.5), latch NMOS at 2/0.5 and output-reset PMOS at L of 2 um.
+   10 to 16 mV, because with the inputs 25 mV below VDD the pair left saturation
+   early and the latch NMOS offset reached the input. Fix: a weak tail (1/0.5),
+   latch NMOS at 2/0.5 and output-reset PMOS at L of 2 um.
 
 Reset too slow at ss
-   With every reset PMOS at L of 2 um, every Q stuck at 1 at ss. Fix: the
-   input-node resets at L of 0.5 um. A tail of L 1 um had not decided 3 ns after
-   SAE at fs, fixed with 1/0.5.
+   With every reset PMOS at L of 2 um, every Q stuck at 1 at ss. Fix: the input-
+   node resets at L of 0.5 um. A tail of L 1 um had not decided 3 ns after SAE
+   at fs, fixed with 1/0.5.
 
 VREF pumped by the latches
    With a W=16 pair and a second VREF capacitor, the charge that 16 latches
@@ -103,20 +101,21 @@ Delay stages lost in an edit
 
 WL_WR short of VDD
    After the output drivers were cut, the control bench failed in all 25 write
-   cycles of its whole-run case: WL_WR, a 0.30 ns pulse behind a buf_4 on
-   120 fF with edges of about 400 ps, no longer reached 90% of VDD. Fix: WL_WR
-   alone is driven by buf_16 again, the only short pulse among the outputs.
+   cycles of its whole-run case: WL_WR, a 0.30 ns pulse behind a buf_4 on 120 fF
+   with edges of about 400 ps, no longer reached 90% of VDD. Fix: WL_WR alone is
+   driven by buf_16 again, the only short pulse among the outputs.
 
 Whole-macro run time (missed)
    The first whole-macro run had not finished 80 cycles after 26 CPU minutes,
    against a budget of 15. Cause: about 5,900 transistors at about 8 us each per
    Newton iteration, 35 iterations per nanosecond, and 60 s of subcircuit
-   expansion. Attempts: the control's 14 buf_16 output drivers became buf_4
-   and buf_8 (616 to 148 transistors); the print step went from 0.1 to 0.5 ns,
-   which had capped the time step; the pattern dropped its full-swing prefill
-   pass (80 to 64 cycles) and starts from a settled operating point. Gear
-   integration and looser absolute tolerances were tried and gave no gain. The
-   measured time of the run after these changes is in doc/cpu_time.rst.
+   expansion. Attempts: the control's 14 buf_16 output drivers became buf_4 and
+   buf_8, with WL_WR alone kept on buf_16 (616 to 182 transistors); the print
+   step went from 0.1 to 0.5 ns, which had capped the time step; the pattern
+   dropped its full-swing prefill pass (80 to 64 cycles) and starts from a
+   settled operating point. Gear integration and looser absolute tolerances were
+   tried and gave no gain. The measured time of the run after these changes is
+   in doc/cpu_time.rst.
 
 Whole-macro runs killed for memory
    In the first whole CI run the kernel killed three of the five whole-macro
@@ -132,10 +131,9 @@ Shared energy counted once per column
    by 2.
 
 One large fixture subcircuit
-   The write bench's fixture was one subcircuit holding all 16 drivers and
-   their loads, and ngspice spent 330 s expanding it before the first time
-   point. Fix: one small subcircuit for each driver and its line, repeated 16
-   times.
+   The write bench's fixture was one subcircuit holding all 16 drivers and their
+   loads, and ngspice spent 330 s expanding it before the first time point. Fix:
+   one small subcircuit for each driver and its line, repeated 16 times.
 
 Print step capping the time step
    A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took
@@ -154,8 +152,8 @@ Butterfly lobes split by the rotated axis
 Monostable cell reported a noise margin
    Two inverters with a gain under one gave 0.16 V lobes in the script's test.
    Cause: the largest gap was taken over the whole curve. Fix: a lobe must be
-   closed by a crossing of the curves at both ends, and an open run counts as
-   no lobe.
+   closed by a crossing of the curves at both ends, and an open run counts as no
+   lobe.
 
 Sweep missed the negative rail
    The lobe of the state with QB at VBN stayed open, so it read 0. Cause: the
