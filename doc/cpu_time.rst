@@ -16,7 +16,7 @@ run of 2026-12-21 on the commit that added this file.
      - Budget
    * - macro
      - 5
-     - MACRO_TIME
+     - over 88 min at tt, not finished
      - 15 min (missed)
    * - write
      - 10
@@ -57,7 +57,9 @@ run of 2026-12-21 on the commit that added this file.
 
 The whole-macro run holds about 4 GB, because every transistor of the kit's
 continuous models carries its own copy of the model, and it spends about 60 s
-expanding subcircuits before the first time point. A whole CI run took
-CI_TIME on 8 cores, against the aim of 30 minutes and the limit of 45
-minutes, which are both missed. The macro runs set that time: five of them at
-over an hour each.
+expanding subcircuits before the first time point. The first whole CI run
+was stopped after 88 minutes, with the tt and sf macro runs still going, so the
+aim of 30 minutes and the limit of 45 minutes are both missed. A profile of two
+cycles gave about 0.1 s per Newton iteration and 35 iterations per nanosecond
+with the machine full, which puts the 1.6 us pattern at two to three hours. CI
+now cuts each macro run at 45 minutes, and the function rows stay open.

@@ -114,8 +114,9 @@ Whole-macro run time (missed)
    step went from 0.1 to 0.5 ns, which had capped the time step; the pattern
    dropped its full-swing prefill pass (80 to 64 cycles) and starts from a
    settled operating point. Gear integration and looser absolute tolerances were
-   tried and gave no gain. The measured time of the run after these changes is
-   in doc/cpu_time.rst.
+   tried and gave no gain. After these changes the tt run still had not finished
+   after 88 minutes in the whole CI run, so the function rows stay open and
+   listed (doc/cpu_time.rst).
 
 Whole-macro runs killed for memory
    In the first whole CI run the kernel killed three of the five whole-macro

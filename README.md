@@ -36,13 +36,15 @@ For Variability Resilient 8T SRAM", sections II and III.
 ## Results
 
 Every figure below is schematic (no layout is drawn yet) and comes from the
-whole `signoff run` of 2026-12-21 (`make test`), unless the Run column names a
-`signoff sim` run. The full table of that run is build/signoff/polarbias/spec/table.md.
+whole `signoff run` (`make test`) of 2026-12-21, which was stopped after 88
+minutes because the whole-macro runs could not finish. The whole macro has not
+yet been simulated to the end, so its function is not shown. Each block's own
+benches write and read at every corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | MACRO_TT | tt | MACRO_TT_STATUS |
-| The same at every corner | 512 | MACRO_CORNERS | ss, ff, sf, fs | MACRO_CORNERS_STATUS |
+| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | not measured: the run had not finished after 88 minutes | tt | open, listed |
+| The same at every corner | 512 | not measured | ss, ff, sf, fs | open, listed |
 | Read access, RWL to a 100 mV drop on GRBL | at most 4 ns | 2.15 ns | ss, -40 C (1.38 ns at 105 C) | met |
 | Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.92 ns | ss, -40 C (0.80 to 2.57 ns elsewhere) | met |
 | NS-LWR offset sigma, bias on | at most 20 mV | 11.5 mV | fs (11.0 mV at sf), 30 samples | met |
@@ -60,8 +62,8 @@ Design-review runs of the project's own:
 |---|---|---|---|
 | Back-to-back writes at code 7 | swing droop, at most 25 mV | 2.6 mV at tt | met |
 | Absolute taps | line error, at most 10 mV | 6.2 and 7.2 mV at tt (1.45, 1.95 V), 26.3 mV at ff | missed at ff, sf, fs, listed |
-| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | MODES_DR4 | MODES_DR4_STATUS |
-| ASSIST low | full-swing line, at least 1.3 V | MODES_DR6 | MODES_DR6_STATUS |
+| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -7.2 mV, settles at 93.2 mV (tt) | met |
+| ASSIST low | full-swing line, at least 1.3 V | 1.71 V, cell written (tt) | met |
 | Write energy split, code 5 | per bit | 558 fJ at tt, -40 C: global lines 198, local lines and receiver 82, rails 57, control 200, reference 21 | printed |
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
 | Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
