@@ -68,7 +68,7 @@ Design-review runs of the project's own:
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
 | Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
 | Recovery after standby | VG settled within 400 ns | 3.6 us at tt | missed, listed |
-| Control logic cases | 0 failed | CONTROL_CHECKS | CONTROL_STATUS |
+| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at tt with the first output drivers (buf_16); 384 of 409 after the drivers were cut, all 25 misses on WL_WR, whose buf_16 is now restored | fix not yet rerun |
 
 
 ## Quick start
@@ -77,7 +77,7 @@ Two commands do all the set-up and run on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make checkerboard` | Builds the netlists and writes the checkerboard and its inverse to the whole macro at the typical corner, then prints `bits_ok` (512 is a pass). |
+| `make checkerboard` | Builds the netlists and writes the checkerboard and its inverse to the whole macro at the typical corner, then prints `bits_ok` (512 is a pass). The run takes hours of CPU at present (doc/cpu_time.rst). |
 | `make test` | Builds everything, runs `signoff run` on each configuration in `signoff/`, prints the open items of `signoff/pending`, and runs the tests of the measurement scripts. |
 
 The sign-off command `signoff` is a tool that the project needs, next to
