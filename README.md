@@ -68,7 +68,7 @@ Design-review runs of the project's own:
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
 | Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
 | Recovery after standby | VG settled within 400 ns | 3.6 us at tt | missed, listed |
-| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at tt with the first output drivers (buf_16); 384 of 409 after the drivers were cut, all 25 misses on WL_WR, whose buf_16 is now restored | fix not yet rerun |
+| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at tt (`signoff sim ... control --corner tt` on the final netlist) | met |
 
 
 ## Quick start
