@@ -62,4 +62,6 @@ was stopped after 88 minutes, with the tt and sf macro runs still going, so the
 aim of 30 minutes and the limit of 45 minutes are both missed. A profile of two
 cycles gave about 0.1 s per Newton iteration and 35 iterations per nanosecond
 with the machine full, which puts the 1.6 us pattern at two to three hours. CI
-now cuts each macro run at 45 minutes, and the function rows stay open.
+now cuts each macro run at 45 minutes, and the function rows stay open. A
+four-cycle run of the whole macro at tt (two writes and two reads, outside CI,
+with CI filling the machine) had not finished after 20 CPU minutes.
