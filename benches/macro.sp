@@ -52,16 +52,25 @@ cq14 q14 0 5f
 cq15 q15 0 5f
 
 
-* start awake, as after a long run with CE high: the wake window has its own bench
-.ic v(xmacro.xcontrol.xce.a_1059_315#)=0 v(xmacro.xcontrol.xce.a_891_413#)={vdd}
-+ v(xmacro.xcontrol.xdone.a_1059_315#)=0 v(xmacro.xcontrol.xdone.a_891_413#)={vdd}
+* The run starts from the operating point with no initial conditions: forcing
+* the cells or the control's wake counter with .ic kept ngspice's operating
+* point from converging. The stimulus begins with a full-swing preset pass
+* instead (see scripts/stimulus.py).
+
+* Solver settings, chosen on a four-cycle run of this deck at tt (write rows 0
+* and 1, read them back): with the default trtol of 7 the control's inverter
+* chains lose most of their delay, WL_WR shrinks to a glitch and the writes
+* fail; trtol=2 gives the WL_WR width of trtol=1 within 3%. bypass=1 skips the
+* evaluation of devices whose terminals have not moved and changed the WL_WR
+* width by under 1%. KLU factors the matrix faster than the default solver.
+.option klu bypass=1 trtol=2
 
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-tran 0.5n 1605n
+tran 0.5n 2030n
 let last = length(time) - 1
-if time[last] lt 1.6e-6
+if time[last] lt 2.025e-6
   echo "macro: transient stopped at $&time[last] s"
   quit 1
 end
@@ -70,14 +79,14 @@ end
 linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* read passes start at cycles 16 (checkerboard) and 48 (inverse); Q is sampled
-* 20 ns after each read's rising edge
+* after the 17 preset cycles, read passes start at cycles 33 (checkerboard) and
+* 65 (inverse); Q is sampled 20 ns after each read's rising edge
 let bits = 0
 let inverse = 0
 while inverse < 2
   let row = 0
   while row < 16
-    let cycle = 16 + 32 * inverse + row
+    let cycle = 33 + 32 * inverse + row
     let sample = (5 + 25 * cycle + 20) * 1e-9
     let column = 0
     while column < 16

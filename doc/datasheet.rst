@@ -87,8 +87,9 @@ Timing
 Use
 ---
 
-Hold CE low while the supply comes up. The first 16 cycles after CE is captured
-high write at full swing, so that a write on the same edge that raises CE is
+Hold CE low while the supply comes up, for at least one rising edge of CLK,
+which clears the wake counter. The cells hold no defined data until they are
+written. The first 16 cycles after CE is captured high write at full swing, so that a write on the same edge that raises CE is
 safe. Note that the swing reference takes longer than those 16 cycles to settle
 (3.6 us at tt, 8.3 us at ss, run ``swing_wake``), so low-swing writes must not
 start before that time has passed. This is an open item.

@@ -124,6 +124,28 @@ Whole-macro runs killed for memory
    beside them the 24 GB machine ran out. Fix: the CI script adds 16 GB of swap
    when the machine has less than 40 GB of memory and swap together.
 
+Whole-macro operating point forced by initial conditions
+   The whole-macro runs behind the two entries above never left the transient's
+   operating point. Cause: the deck set the 512 storage nodes and four nodes of
+   the control's CE and wake flops with .ic, and with either set alone ngspice fell
+   into gmin stepping that had not ended after 3 to 16 minutes, while the same
+   circuit without them solved in 254 iterations (8.5 s, KLU, tt). The same
+   nodes given as .nodeset hung in the same way. Fix: no initial conditions; the stimulus
+   starts with a full-swing preset pass of the inverse checkerboard, whose 16
+   writes also cover the wake window from any counter state, and one spare
+   read cycle, so that every checked write flips its cell (81 cycles).
+
+WL_WR lost at the default truncation tolerance
+   With the operating point fixed, a four-cycle whole-macro run (rows 0 and 1
+   written, then read) read row 1 as row 0. Cause: at ngspice's default trtol
+   of 7 the time steps across the control's inverter chains grew so long that
+   the WL_WR setup chain lost about half its delay, the width chain closed
+   0.15 to 0.3 ns after it opened, and WL_WR stayed low; the receivers kept the
+   previous data. A reltol of 3e-3 also read wrong data. Fix: trtol=2 in the
+   macro bench, where WL_WR is 0.437 ns wide against 0.425 ns at trtol=1, and
+   both rows read back correctly; bypass=1 changed the width by under 1% and
+   cut the run time by a quarter.
+
 Shared energy counted once per column
    The write-modes bench gave a write energy ratio of 85% at code 5. Cause: the
    energy of the control and the swing reference, which serve all 16 bits, was

@@ -28,8 +28,20 @@ def read_pass(assist=1):
             for row in range(WORDS)]
 
 
+# The run starts from the operating point, where the cells and the control's
+# wake counter hold whatever the solver found. A preset pass writes the inverse
+# checkerboard at full swing, so that every checked write flips its cell, and
+# one spare read follows, because the wake window forces full swing until the
+# 17th rising edge with CE high at the latest.
+PRESET_CYCLES = WORDS + 1
+
+
+def preset_pass():
+    return write_pass(1, full=1) + [dict(ce=1, we=0, address=0, full=0, assist=1, data=None)]
+
+
 def macro_sequence():
-    return write_pass(0) + read_pass() + write_pass(1) + read_pass()
+    return preset_pass() + write_pass(0) + read_pass() + write_pass(1) + read_pass()
 
 
 SEQUENCES = {"macro": macro_sequence}
@@ -66,16 +78,6 @@ def pwl(values):
     return f"pwl({text})"
 
 
-def initial_state(instance="xmacro"):
-    # every cell starts at 0, so the checkerboard flips half of them and its inverse all
-    lines = []
-    for column in range(BITS):
-        for row in range(WORDS):
-            cell = f"{instance}.xcolumn{column}.xslice.xcell{row}"
-            lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}")
-    return lines
-
-
 def deck_lines(name, cycles):
     lines = [f"* {name} stimulus, {len(cycles)} cycles; written by scripts/stimulus.py, do not edit",
              f".param stimulus_cycles={len(cycles)}",
@@ -85,7 +87,7 @@ def deck_lines(name, cycles):
     for pin, values in pin_levels(cycles).items():
         lines.append(f"v{pin.lower()} {pin.lower()}_source 0 {pwl(values)}")
         lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}")
-    return lines + initial_state()
+    return lines
 
 
 def main(argv=None):

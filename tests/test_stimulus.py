@@ -19,16 +19,33 @@ def test_checkerboard_alternates_in_rows_and_columns():
 
 def test_macro_sequence_has_both_patterns_and_reads():
     cycles = stimulus.macro_sequence()
-    assert len(cycles) == 64
-    assert [cycle["we"] for cycle in cycles[16:32]] == [0] * 16
-    assert cycles[0]["data"][1] == 1 and cycles[32]["data"][1] == 0
-    assert [cycle["address"] for cycle in cycles[32:48]] == list(range(16))
+    assert stimulus.PRESET_CYCLES == 17
+    assert len(cycles) == 17 + 64
+    # the checked pattern: writes at 17 and 49, reads at 33 and 65
+    assert [cycle["we"] for cycle in cycles[17:33]] == [1] * 16
+    assert [cycle["we"] for cycle in cycles[33:49]] == [0] * 16
+    assert [cycle["we"] for cycle in cycles[49:65]] == [1] * 16
+    assert [cycle["we"] for cycle in cycles[65:81]] == [0] * 16
+    assert cycles[17]["data"][1] == 1 and cycles[49]["data"][1] == 0
+    assert [cycle["address"] for cycle in cycles[65:81]] == list(range(16))
+    assert all(cycle["full"] == 0 for cycle in cycles[17:])
 
 
-def test_every_cell_starts_at_zero():
-    lines = stimulus.initial_state()
-    assert len(lines) == 256
-    assert lines[0] == ".ic v(xmacro.xcolumn0.xslice.xcell0.q)=0 v(xmacro.xcolumn0.xslice.xcell0.qb)={vdd}"
+def test_preset_writes_the_inverse_at_full_swing_so_every_checked_write_flips():
+    cycles = stimulus.macro_sequence()
+    preset = cycles[:16]
+    assert all(cycle["we"] == 1 and cycle["full"] == 1 for cycle in preset)
+    assert cycles[16]["we"] == 0
+    for row in range(16):
+        first = cycles[17 + row]
+        assert first["address"] == preset[row]["address"] == row
+        assert all(a != b for a, b in zip(first["data"], preset[row]["data"]))
+
+
+def test_deck_sets_no_initial_condition():
+    lines = stimulus.deck_lines("macro", stimulus.macro_sequence())
+    assert not any(line.startswith(".ic") for line in lines)
+    assert lines[1] == ".param stimulus_cycles=81"
 
 
 def test_data_changes_ahead_of_the_rising_edge():
