@@ -100,7 +100,13 @@ showed; figures name their bench and corner and come from the schematic.
      - serious
      - Fixed-seed Monte Carlo benches for both.
      - ``sa_offset.offset_mv`` sigma (row ``sense_offset_sigma``), and a
-       bench of LRBL against WL_RD at mean plus 4.5 sigma. Offset met (see DR5). The LRBL Monte Carlo is not built yet and is listed in signoff/pending.
+       ``lrbl.t_lrbl_ns`` (rows ``lrbl_fall_mean`` and ``lrbl_fall_sigma``,
+       goal ``lrbl_fall_mean_plus_4p5_sigma``): RWL 50% to LRBL of a 1-cell
+       below 300 mV, 30 samples at ss, -40 and 105 C, against the plan's
+       0.8 ns budget before WL_RD. Offset met (see DR5). LRBL met: 0.390 +
+       4.5 x 0.025 = 0.50 ns at -40 C and 0.406 + 4.5 x 0.022 = 0.51 ns at
+       105 C (``signoff sim ... lrbl --corner ss --at temp=-40,105
+       --samples 30``).
    * - DR12
      - Taking the worse of both write directions, or both rail polarities, per
        sample folds the distribution and understates the 4.5 sigma tail.

@@ -66,6 +66,7 @@ Design-review runs of the project's own:
 | ASSIST low | full-swing line, at least 1.3 V | 1.71 V, cell written (tt) | met |
 | Write energy split, code 5 | per bit | 558 fJ at tt, -40 C: global lines 198, local lines and receiver 82, rails 57, control 200, reference 21 | printed |
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
+| LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.51 ns at ss, 105 C (0.406 + 4.5 x 0.022), 0.50 ns at -40 C, 30 samples each (`signoff sim ... lrbl --corner ss --at temp=-40,105 --samples 30`) | met |
 | Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
 | Recovery after standby | VG settled within 400 ns | 3.6 us at tt | missed, listed |
 | Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at tt (`signoff sim ... control --corner tt` on the final netlist) | met |
