@@ -82,6 +82,7 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 * after the 17 preset cycles, read passes start at cycles 33 (checkerboard) and
 * 65 (inverse); Q is sampled 20 ns after each read's rising edge
 let bits = 0
+let missing = 0
 let inverse = 0
 while inverse < 2
   let row = 0
@@ -90,7 +91,12 @@ while inverse < 2
     let sample = (5 + 25 * cycle + 20) * 1e-9
     let column = 0
     while column < 16
+      * a Q that was not simulated leaves the -1 in place
+      let level = -1
       let level = v(q$&column)[floor(sample / 0.5e-9 + 0.5)]
+      if level lt -0.5
+        let missing = missing + 1
+      end
       let got = level gt half
       let sum = row + column + inverse
       let expect = sum - 2 * floor(sum / 2)
@@ -102,6 +108,10 @@ while inverse < 2
     let row = row + 1
   end
   let inverse = inverse + 1
+end
+if missing gt 0
+  echo "macro: $&missing samples of Q missing"
+  quit 1
 end
 echo "bits_ok = $&bits"
 .endc
