@@ -188,3 +188,10 @@ Comparison written as a redirection
    Cause: in ngspice's control language ``>`` redirects output. Fix: the checks
    use ``gt`` and ``eq``, and ``floor(x + 0.5)`` in place of a rounding
    function, which the control language does not have.
+
+Missing output counted as read
+   The whole-macro bench's bit count gave 480 when one Q vector was missing,
+   found by its test on a deck with known read-outs. Cause: ngspice reports the
+   unknown vector and goes on, so every sample of that column counted as a
+   wrong bit instead of stopping the run. Fix: each sample starts at -1, and a
+   sample left there stops the bench with no count.
