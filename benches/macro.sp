@@ -59,7 +59,7 @@ cq15 q15 0 5f
 
 * Solver settings, chosen on a four-cycle run of this deck at tt (write rows 0
 * and 1, read them back): with the default trtol of 7 the control's inverter
-* chains lose most of their delay, WL_WR shrinks to a glitch and the writes
+* chains lose much of their delay, WL_WR shrinks to a glitch and the writes
 * fail; trtol=2 gives the WL_WR width of trtol=1 within 3%. bypass=1 skips the
 * evaluation of devices whose terminals have not moved and changed the WL_WR
 * width by under 1%. KLU factors the matrix faster than the default solver.

@@ -115,8 +115,11 @@ Whole-macro run time (missed)
    dropped its full-swing prefill pass (80 to 64 cycles) and starts from a
    settled operating point. Gear integration and looser absolute tolerances were
    tried and gave no gain. After these changes the tt run still had not finished
-   after 88 minutes in the whole CI run, so the function rows stay open and
-   listed (doc/cpu_time.rst).
+   after 88 minutes in the whole CI run. The deck had gone to .ic on the cells
+   when the prefill pass was dropped, and the same .ic lines later kept the
+   operating point from converging for 16 minutes (see "Whole-macro operating
+   point forced by initial conditions"), so much of that time may have gone
+   there; it was not measured.
 
 Whole-macro runs killed for memory
    In the first whole CI run the kernel killed three of the five whole-macro
