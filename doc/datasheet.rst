@@ -49,24 +49,24 @@ Timing
      - schematic, whole signoff run
    * - Write, WL_WR 50% to the cell flipping, code 5
      - tt, 1.8 V, -40 C / 105 C
-     - 1.28 / 1.20 ns
-     - schematic, whole signoff run
+     - 1.27 / 1.19 ns
+     - schematic, whole CI run of 2026-12-22 01:54
    * - 
      - ss, 1.45 V, -40 C / 105 C
-     - 2.92 / 2.40 ns
-     - schematic, whole signoff run
+     - 2.88 / 2.35 ns
+     - schematic, whole CI run of 2026-12-22 01:54
    * - 
      - ff, 1.95 V, -40 C / 105 C
-     - 0.96 / 0.80 ns
-     - schematic, whole signoff run
+     - 0.93 ns / the write of 0 did not flip the cell (open)
+     - schematic, whole CI run of 2026-12-22 01:54
    * - 
      - sf, 1.45 V, -40 C / 105 C
-     - 2.57 / 1.88 ns
-     - schematic, whole signoff run
+     - 2.56 / 1.83 ns
+     - schematic, whole CI run of 2026-12-22 01:54
    * - 
      - fs, 1.45 V, -40 C / 105 C
-     - 2.10 / 1.89 ns
-     - schematic, whole signoff run
+     - 2.06 / 1.90 ns
+     - schematic, whole CI run of 2026-12-22 01:54
    * - CLK rising to DRVEN
      - tt / ss
      - 0.88 / 2.17 ns
@@ -83,6 +83,16 @@ Timing
      - tt / ss
      - 1.46 / 3.62 ns
      - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
+
+Function
+--------
+
+The whole macro at code 5 with ASSIST on, after a full-swing preset pass,
+wrote the checkerboard to all 16 words, read them, then did the same with the
+inverse: 512 of 512 bits at tt, ff, sf and fs, and 272 of 512 at ss, 1.45 V,
+-40 C, whose cause is not found yet (schematic, the ``macro`` runs of the whole
+CI run of 2026-12-22 01:54, 79 to 105 minutes each). CI cuts these runs,
+so the function rows stay open.
 
 Use
 ---

@@ -149,6 +149,25 @@ WL_WR lost at the default truncation tolerance
    both rows read back correctly; bypass=1 changed the width by under 1% and
    cut the run time by a quarter.
 
+Whole macro at ss reads 272 of 512 (open)
+   With the operating point and trtol fixed, the whole CI run of 2026-12-22
+   01:54 ran all five whole-macro runs to the end for the first time: 512 of
+   512 bits at tt, ff, sf and fs, but 272 of 512 at ss, 1.45 V, -40 C. Cause:
+   not found yet; the run's waveforms were not kept. Listed under
+   function_corners.
+
+Whole-macro run time (missed, second attempt)
+   With the operating point converging and the options above, the five runs
+   took 79 minutes (fs), 98 minutes (tt, ff) and between 101 and 105 minutes
+   (ss, sf) side by side with the other benches, against the 15-minute budget,
+   and the whole CI run then needs over 100 minutes. The four-cycle runs show
+   about 300 to 400 time points per cycle, 4.6 Newton iterations per point and
+   21% of the points rejected by the truncation error; 263 of the 305 points of
+   a write cycle fall in the 3 to 4 ns after each clock edge, while the
+   control's inverter delay chains switch. CI cuts the runs at
+   10 minutes and the function rows stay listed. Next step: fewer and slower
+   delay stages in the control, which also saves its switching power.
+
 Shared energy counted once per column
    The write-modes bench gave a write energy ratio of 85% at code 5. Cause: the
    energy of the control and the swing reference, which serve all 16 bits, was
@@ -160,6 +179,16 @@ One large fixture subcircuit
    The write bench's fixture was one subcircuit holding all 16 drivers and their
    loads, and ngspice spent 330 s expanding it before the first time point. Fix:
    one small subcircuit for each driver and its line, repeated 16 times.
+
+Write of 0 lost at ff, 105 C (open)
+   In the whole CI run of 2026-12-22 01:54, the first of the write bench since
+   WL_WR went back to buf_16, the second write (a 0) did not flip the cell at
+   ff, 105 C; the other nine runs wrote both values. Cause: not found yet. The
+   write bench runs at ngspice's default trtol, which in the whole macro lost
+   the WL_WR pulse, so that is the first suspect; it was not checked. The bench
+   still printed t_write_ns from the write of 1; signoff failed the row because
+   a measure had failed, and the bench should print no figure in that case.
+   Listed under write_time.
 
 Print step capping the time step
    A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took
