@@ -183,12 +183,14 @@ One large fixture subcircuit
 Write of 0 lost at ff, 105 C (open)
    In the whole CI run of 2026-12-22 01:54, the first of the write bench since
    WL_WR went back to buf_16, the second write (a 0) did not flip the cell at
-   ff, 105 C; the other nine runs wrote both values. Cause: not found yet. The
-   write bench runs at ngspice's default trtol, which in the whole macro lost
-   the WL_WR pulse, so that is the first suspect; it was not checked. The bench
-   still printed t_write_ns from the write of 1; signoff failed the row because
-   a measure had failed, and the bench should print no figure in that case.
-   Listed under write_time.
+   ff, 105 C; the other nine runs wrote both values. Cause: the write bench
+   runs at ngspice's default trtol of 7, which in the whole macro lost the
+   WL_WR pulse. The same deck with trtol=2, run by itself outside CI, wrote
+   both values, in 0.93 and 0.94 ns. Fix still to make: trtol=2 in every bench
+   that holds the control, which about doubles their run time, and a whole run
+   to confirm it. The bench also printed t_write_ns from the write of 1 alone;
+   signoff failed the row because a measure had failed, and the bench should
+   print no figure in that case. Listed under write_time.
 
 Print step capping the time step
    A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took

@@ -35,20 +35,21 @@ For Variability Resilient 8T SRAM", sections II and III.
 
 ## Results
 
-Every figure below is schematic (no layout is drawn yet) and comes from the
-whole `signoff run` (`make test`) of 2026-12-21, which was stopped after 88
-minutes because the whole-macro runs could not finish. The whole macro has not
-yet been simulated to the end, so its function is not shown. Each block's own
-benches write and read at every corner.
+Every figure below is schematic (no layout is drawn yet). Unless a row names
+another run, it comes from the whole CI run of 2026-12-22 01:54 on a clean
+clone, in which the five whole-macro runs were given 105 minutes. Those runs
+finished at every corner but need 79 to 105 minutes each, far over the
+15-minute budget, so CI now cuts them at 10 minutes and the function rows stay
+open with these figures (doc/cpu_time.rst).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | not measured: the run had not finished after 88 minutes | tt | open, listed |
-| The same at every corner | 512 | not measured | ss, ff, sf, fs | open, listed |
+| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 (98 minutes; cut in CI) | tt | met in the full run, listed as not measured in CI |
+| The same at every corner | 512 | 512 at tt, ff, sf, fs; 272 at ss | ss, 1.45 V, -40 C | missed at ss, listed |
 | Read access, RWL to a 100 mV drop on GRBL | at most 4 ns | 2.15 ns | ss, -40 C (1.38 ns at 105 C) | met |
-| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.92 ns | ss, -40 C (0.80 to 2.57 ns elsewhere) | met |
+| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.88 ns; at ff, 105 C the write of 0 did not flip | ss, -40 C (0.93 to 2.56 ns elsewhere) | not measured at ff, 105 C, listed |
 | NS-LWR offset sigma, bias on | at most 20 mV | 11.5 mV | fs (11.0 mV at sf), 30 samples | met |
-| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 356 mV | fs, -40 C (169 + 4.5 x 41.5), 30 samples | missed, listed |
+| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 406.8 mV (worst mean 220.0 plus 4.5 x worst sigma 41.5, both at fs) | fs, -40 C alone: 169 + 4.5 x 41.5 = 356 mV, 30 samples | missed, listed |
 | Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C (374 - 4.5 x 29.9), 30 samples | met |
 | Write energy at the calibrated code | at most 50% of full swing | not built | | listed |
 | Supply power, 40 MHz, writes and reads | at most 0.6 mW | not built | | listed |
@@ -78,7 +79,7 @@ Two commands do all the set-up and run on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make checkerboard` | Builds the netlists and writes the checkerboard and its inverse to the whole macro at the typical corner, then prints `bits_ok` (512 is a pass). The run takes hours of CPU at present (doc/cpu_time.rst). |
+| `make checkerboard` | Builds the netlists and writes the checkerboard and its inverse to the whole macro at the typical corner, then prints `bits_ok` (512 is a pass). The run takes about 100 minutes of one core (doc/cpu_time.rst). |
 | `make test` | Builds everything, runs `signoff run` on each configuration in `signoff/`, prints the open items of `signoff/pending`, and runs the tests of the measurement scripts. |
 
 The sign-off command `signoff` is a tool that the project needs, next to
