@@ -2,10 +2,12 @@ CPU time
 ========
 
 Each bench run is one single-threaded ngspice process. The times below are the
-wall time of one run, taken from its run folder, in a whole ``signoff run`` on
-an 8-core machine with 24 GB, while the other runs filled the remaining cores.
-They are measured figures, not limits that a test checks. They come from the
-run of 2026-12-21 on the commit that added this file.
+wall time of one run, taken from its run folder, in a whole CI run on a clean
+clone on an 8-core machine with 24 GB, while the other runs filled the
+remaining cores. They are measured figures, not limits that a test checks.
+The whole-macro figures come from the CI run of 2026-12-22 01:54, in which the
+macro runs were given 105 minutes; the others come from the CI run of
+2026-12-22 03:40, in which CI cut the macro runs at 10 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -16,52 +18,81 @@ run of 2026-12-21 on the commit that added this file.
      - Budget
    * - macro
      - 5
-     - over 88 min at tt, not finished
+     - 79 min (fs), 98 min (tt, ff), 101 to 105 min (ss, sf); cut at 10 min in CI
      - 15 min (missed)
    * - write
      - 10
-     - 7 min on average, 13 min at most
+     - 4 min on average, 5.4 min at most
      -
    * - read
-     - 2
-     - 11 min
+     - 3
+     - 2.4 min on average
      -
    * - standby
      - 1
-     - 8.5 min
+     - 6.6 min
      -
    * - minswing
      - 120
-     - 34 s on average
-     - 30 s (missed)
+     - 26 s on average
+     - 30 s
    * - lwr_offset
      - 60
-     - 21 s on average
+     - 13 s on average
      - 10 s (missed)
+   * - lrbl
+     - 60
+     - 2 s on average
+     -
    * - hold_snm
      - 150
-     - 2 s
+     - about 2 s (earlier whole run)
      - 5 s
+   * - sa_offset
+     - 30
+     - 8 s on average
+     -
    * - swing_loop
      - 5
-     - 55 s
+     - 43 s on average
      -
    * - swing_levels
      - 8
-     - 3 min on average
+     - 3.2 min on average
      -
    * - swing_droop
      - 1
-     - 6 min
+     - 4.5 min
+     -
+   * - swing_wake
+     - 1
+     - 1.9 min
+     -
+   * - write_modes
+     - 1
+     - about 8 min
+     -
+   * - sense
+     - 1
+     - 2.2 min
+     -
+   * - control
+     - 1
+     - about 25 min (trtol=1)
      -
 
 The whole-macro run holds about 4 GB, because every transistor of the kit's
-continuous models carries its own copy of the model, and it spends about 60 s
-expanding subcircuits before the first time point. The first whole CI run
-was stopped after 88 minutes, with the tt and sf macro runs still going, so the
-aim of 30 minutes and the limit of 45 minutes are both missed. A profile of two
-cycles gave about 0.1 s per Newton iteration and 35 iterations per nanosecond
-with the machine full, which puts the 1.6 us pattern at two to three hours. CI
-now cuts each macro run at 45 minutes, and the function rows stay open. A
-four-cycle run of the whole macro at tt (two writes and two reads, outside CI,
-with CI filling the machine) had not finished after 20 CPU minutes.
+continuous models carries its own copy of the model cards, and it spends about
+60 s expanding subcircuits before the first time point. With the operating
+point converging (no .ic) and the bench at trtol=2 with bypass and KLU, a
+four-cycle run at tt took 245 s of transient for 105 ns, with four runs side
+by side: 300 to 400 time points per cycle, 4.6 Newton iterations per point and
+31 ms per iteration. The 81-cycle pattern then takes 79 to 105 minutes per
+corner, and a whole CI run that lets the five macro runs finish takes over
+100 minutes, against the plan's aim of 30 and limit of 45. CI therefore cuts
+each macro run at 10 minutes and the function rows stay open, with the figures
+of the full runs. The next step is fewer and slower delay stages in the
+control, whose inverter chains switch during most of a cycle's time points.
+
+The CI script adds 16 GB of swap when the machine has less than 40 GB of
+memory and swap together, because five macro runs hold about 21 GB.
