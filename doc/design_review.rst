@@ -71,7 +71,7 @@ showed; figures name their bench and corner and come from the schematic.
      - serious
      - Receiver PMOS with L of 0.5 um, and the term budgeted.
      - The write bench prints the energy split (``write.energy_*_fj``); the
-       locked row ``write_energy_ratio``. Printed: 558 fJ per bit at tt and -40 C, of which the control takes 200 fJ and the global lines 198 fJ. The locked energy row waits for the calibrated bench, which is not built yet.
+       locked row ``write_energy_ratio``. Printed: 566 fJ per bit at tt and -40 C, of which the control takes 209 fJ and the global lines 199 fJ (whole CI run of 2026-12-22 03:40). The locked energy row waits for the calibrated bench, which is not built yet.
    * - DR8
      - The global lines are about 330 fF and 1.5 kohm, not 200 fF and 1 kohm,
        so read access grows past a fixed SAE.

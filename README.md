@@ -65,7 +65,7 @@ Design-review runs of the project's own:
 | Absolute taps | line error, at most 10 mV | 6.2 and 7.2 mV at tt (1.45, 1.95 V), 26.3 mV at ff | missed at ff, sf, fs, listed |
 | Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -7.2 mV, settles at 93.2 mV (tt) | met |
 | ASSIST low | full-swing line, at least 1.3 V | 1.71 V, cell written (tt) | met |
-| Write energy split, code 5 | per bit | 558 fJ at tt, -40 C: global lines 198, local lines and receiver 82, rails 57, control 200, reference 21 | printed |
+| Write energy split, code 5 | per bit | 566 fJ at tt, -40 C: global lines 199, local lines and receiver 83, rails 54, control 209, reference 21 | printed |
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met |
 | LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.51 ns at ss, 105 C (0.406 + 4.5 x 0.022), 0.50 ns at -40 C, 30 samples each (`signoff sim ... lrbl --corner ss --at temp=-40,105 --samples 30`) | met |
 | Reads of both values, 15 neighbours opposite | 2 of 2 | 2 of 2 at ss | met |
