@@ -70,7 +70,7 @@ macro runs were given 105 minutes; the others come from the CI run of
      -
    * - write_modes
      - 1
-     - about 8 min
+     - 7.6 min
      -
    * - sense
      - 1
@@ -78,7 +78,7 @@ macro runs were given 105 minutes; the others come from the CI run of
      -
    * - control
      - 1
-     - about 25 min (trtol=1)
+     - 18 min (trtol=1)
      -
 
 The whole-macro run holds about 4 GB, because every transistor of the kit's
