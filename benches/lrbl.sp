@@ -48,8 +48,7 @@ xslice 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 save v(rwl0) v(xslice.lrbl) v(vdd)
 tran 5p 5n
 let half = v(vdd)[0] / 2
-meas tran lrbl_start find v(xslice.lrbl) at=1n
-echo "lrbl_precharge_v = $&lrbl_start"
+meas tran lrbl_precharge_v find v(xslice.lrbl) at=1n
 meas tran t_rwl when v(rwl0)=$&half rise=1
 meas tran t_low when v(xslice.lrbl)=0.3 fall=1 from=t_rwl
 let t_lrbl = (t_low - t_rwl) * 1e9

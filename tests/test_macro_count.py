@@ -6,12 +6,15 @@ import re
 import shutil
 import subprocess
 
+import sys
+
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-CYCLES = 81
-PERIOD_NS = 25.0
-FIRST_EDGE_NS = 5.0
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from stimulus import FIRST_EDGE_NS, PERIOD_NS, macro_sequence  # noqa: E402
+
+CYCLES = len(macro_sequence())
 
 
 def control_block():
