@@ -46,36 +46,81 @@ cwlwblb lwblb 0 7f
 .ic v(lwbl)={(1-data)*vdd} v(lwblb)={data*vdd}
 
 .control
-* bisection on dv for each data value, 9 steps from +/-150 mV
+save v(vdd) v(lwbl) v(lwblb)
+
+* results are kept in the const plot, because each tran opens a plot of its own
 let trips = vector(2)
 let direction = 0
 while direction < 2
   let data_value = 1 - direction
   alterparam data = $&data_value
+
+  * steps 0 and 1 at dv = +150 and -150 mV, then nine bisection steps (0.6 mV)
   let low = -0.15
   let high = 0.15
   let step = 0
-  while step < 9
+  while step < 11
     let middle = (low + high) / 2
+    if step eq 0
+      let middle = high
+    end
+    if step eq 1
+      let middle = low
+    end
     alterparam dv = $&middle
     reset
-    tran 50p 4n
-    let decided = v(lwbl)[length(v(lwbl))-1] - v(lwblb)[length(v(lwblb))-1]
-    if decided gt 0
-      let high = middle
-    else
-      let low = middle
+    tran 50p 8n
+
+    * read the run, then leave its plot
+    let last = length(time) - 1
+    let stop = time[last]
+    let decided = (v(lwbl)[last] - v(lwblb)[last]) / v(vdd)[last]
+    set stop = "$&stop"
+    set decided = "$&decided"
+    setplot const
+    destroy all
+
+    * void the run on a short transient
+    if $stop < 7.9e-9
+      echo "lwr_offset: transient stopped at $stop s"
+      quit 1
+    end
+
+    * Both ends must resolve to at least half of VDD by 8 ns, which the slow
+    * PMOS of sf at -40 C needs. Near the trip point the receiver is still
+    * regenerating at 8 ns, so the bisection takes the sign.
+    if step eq 0
+      if $decided < 0.5
+        echo "lwr_offset: data $&data_value, LWBL is not high at dv = +150 mV"
+        quit 1
+      end
+    end
+    if step eq 1
+      if $decided > -0.5
+        echo "lwr_offset: data $&data_value, LWBL is not low at dv = -150 mV"
+        quit 1
+      end
+    end
+
+    * bisect
+    if step gt 1
+      if $decided > 0
+        let high = middle
+      else
+        let low = middle
+      end
     end
     let step = step + 1
   end
   let trips[direction] = (low + high) / 2
   let direction = direction + 1
 end
-let trip_one_mv = trips[0] * 1000
-let trip_zero_mv = trips[1] * 1000
-let offset = (trips[0] + trips[1]) / 2 * 1000
-echo "trip_one_mv = $&trip_one_mv"
-echo "trip_zero_mv = $&trip_zero_mv"
-echo "offset_mv = $&offset"
+
+* each direction with its own rail bias, as GWBL - GWBLB at the trip
+let offset_one = trips[0] * 1000
+let offset_zero = trips[1] * 1000
+echo "offset_mv = $&offset_one"
+echo "offset_mirror_mv = $&offset_zero"
+quit 0
 .endc
 .end

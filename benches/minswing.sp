@@ -42,46 +42,101 @@ xslice gwbl gwblb vdd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(gwbl)=0 v(gwblb)=0 v(gwbl_near)=0 v(gwblb_near)=0
 
 .control
-* bisection on VG for each write direction, 9 steps (2 mV)
+save v(vdd) v(gwbl) v(gwblb) v(xslice.xcell0.q)
+
+* results are kept in the const plot, because each tran opens a plot of its own
 let found = vector(2)
 let direction = 0
 while direction < 2
   let data_value = 1 - direction
   alterparam data = $&data_value
-  let low = 0.3
-  let high = 1.3
+
+  * Step 0 runs VG = 0, which leaves the lines at VSS and must not write the
+  * cell, and step 1 runs VG = VDD, the most the followers can give, which
+  * must write it. Ten bisection steps follow, 1.9 mV at 1.95 V.
+  let low = 0
+  let high = 0
   let swing = 0
   let step = 0
-  while step < 9
+  while step < 12
     let middle = (low + high) / 2
+    if step eq 0
+      let middle = low
+    end
+    if step eq 1
+      let middle = high
+    end
     alterparam gate = $&middle
     reset
     tran 50p 9n
+
+    * read the run, then leave its plot
     let last = length(time) - 1
+    let stop = time[last]
+    let supply = v(vdd)[last]
     let q = v(xslice.xcell0.q)[last]
-    let written = q gt 0.9
+    let written = q gt supply / 2
     if data_value eq 0
-      let written = q lt 0.5
+      let written = q lt supply / 2
     end
-    if written
-      let high = middle
-      meas tran level_one find v(gwbl) at=2.2n
-      meas tran level_zero find v(gwblb) at=2.2n
-      let swing = level_one
-      if data_value eq 0
-        let swing = level_zero
+    let level_one = -1
+    let level_zero = -1
+    meas tran level_one find v(gwbl) at=2.2n
+    meas tran level_zero find v(gwblb) at=2.2n
+    let level = level_one
+    if data_value eq 0
+      let level = level_zero
+    end
+    set stop = "$&stop"
+    set supply = "$&supply"
+    set written = "$&written"
+    set level = "$&level"
+    setplot const
+    destroy all
+
+    * void the run on a short transient or a missing level
+    if $stop < 8.9e-9
+      echo "minswing: transient stopped at $stop s"
+      quit 1
+    end
+    if $level < -0.5
+      echo "minswing: no line level at 2.2 ns"
+      quit 1
+    end
+
+    * check the ends, then bisect
+    if step eq 0
+      if $written
+        echo "minswing: data $&data_value is written at VG = 0, with no swing"
+        quit 1
       end
-    else
-      let low = middle
+      let high = $supply
+    end
+    if step eq 1
+      if $written = 0
+        echo "minswing: data $&data_value is not written at VG = VDD, the top of the search"
+        quit 1
+      end
+      let swing = $level
+    end
+    if step gt 1
+      if $written
+        let high = middle
+        let swing = $level
+      else
+        let low = middle
+      end
     end
     let step = step + 1
   end
   let found[direction] = swing * 1000
   let direction = direction + 1
 end
+
 let vmin_one = found[0]
 let vmin_zero = found[1]
 echo "vmin_mv = $&vmin_one"
 echo "vmin_mirror_mv = $&vmin_zero"
+quit 0
 .endc
 .end

@@ -38,10 +38,11 @@ va1 a1 0 0
 va2 a2 0 0
 va3 a3 0 0
 
-* sequence 0, code 5: write 1, write 0, write 0 with ASSIST low, write 0 again
+* sequence 0, code 5: write 1, write 0, write 1 with ASSIST low, write 1 again
 * sequence 1, code 0: write 1 at full swing, then write 1 at low swing
 * sequence 2: write 1 and write 0 at full swing, for the energy reference
-vd d_source 0 pwl(0 {vdd} 20n {vdd} 20.1n {(sequence == 1 ? 1 : 0)*vdd})
+* D returns to 1 at 45 ns in sequence 2 as well, so that both energies see the same input
+vd d_source 0 pwl(0 {vdd} 20n {vdd} 20.1n {(sequence == 1 ? 1 : 0)*vdd} 45n {(sequence == 1 ? 1 : 0)*vdd} 45.1n {vdd})
 rd d_source d 100
 vassist assist_source 0 pwl(0 {vdd} 45n {vdd} 45.1n {(sequence == 0 ? 0 : 1)*vdd} 70n {(sequence == 0 ? 0 : 1)*vdd} 70.1n {vdd})
 rassist assist_source assist 100
@@ -63,6 +64,11 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .control
 * sequence 0 at code 5: low-swing writes, ASSIST low, low swing after full swing
 tran 0.1n 106n
+let last = length(time) - 1
+if time[last] lt 105e-9
+  echo "write_modes: sequence 0 stopped at $&time[last] s"
+  quit 1
+end
 let half = v(vdd)[0] / 2
 
 * energy of the two low-swing writes per bit, every supply
@@ -75,17 +81,47 @@ let e_low_fj = (e_low_shared / 32 + e_low_column / 2) * 1e15
 set energy_low = "$&e_low_fj"
 echo "energy_low_fj = $&e_low_fj"
 
-* ASSIST low forces a full-swing write, and the next low-swing write starts from VSS
+* The write at 55 ns sets a cell that holds 0, at full swing because ASSIST
+* is low. The 0 from the write at 30 ns is checked as well, so that a cell
+* that already holds 1 cannot pass.
+let wlwr_assist_off = -1
+let swing_assist_off = -1
+let q_before_assist_off = -1
+let q_assist_off = -1
 meas tran wlwr_assist_off when v(xpath.wlwr)=$&half rise=3
-meas tran swing_assist_off find v(xpath.gwblb0) at=wlwr_assist_off
-echo "assist_off_swing_v = $&swing_assist_off"
+meas tran swing_assist_off find v(xpath.gwbl0) at=wlwr_assist_off
+meas tran q_before_assist_off find v(xpath.xslice.xcell0.q) at=54n
 meas tran q_assist_off find v(xpath.xslice.xcell0.q) at=79n
-let assist_off_written = q_assist_off lt half
+if wlwr_assist_off lt 0
+  echo "write_modes: no WL_WR pulse in the ASSIST-low write"
+  quit 1
+end
+let held_zero = q_before_assist_off lt half
+let took_one = q_assist_off gt half
+let assist_off_written = held_zero and took_one
+if held_zero eq 0
+  echo "write_modes: the cell does not hold 0 before the ASSIST-low write"
+end
+echo "assist_off_swing_v = $&swing_assist_off"
 echo "assist_off_written = $&assist_off_written"
+
+* the next write of 1, at low swing, starts from VSS
+let drven_after_full = -1
+let wlwr_after_full = -1
+let start_after_full = -1
+let line_after_full = -1
 meas tran drven_after_full when v(xpath.drven)=$&half rise=4
-meas tran start_after_full find v(xpath.gwblb0) at=drven_after_full
+meas tran start_after_full find v(xpath.gwbl0) at=drven_after_full
 meas tran wlwr_after_full when v(xpath.wlwr)=$&half rise=4
-meas tran line_after_full find v(xpath.gwblb0) at=wlwr_after_full
+meas tran line_after_full find v(xpath.gwbl0) at=wlwr_after_full
+if drven_after_full lt 0
+  echo "write_modes: no DRVEN pulse in the write after ASSIST low"
+  quit 1
+end
+if wlwr_after_full lt 0
+  echo "write_modes: no WL_WR pulse in the write after ASSIST low"
+  quit 1
+end
 let start_after_full_mv = start_after_full * 1000
 let line_after_full_mv = line_after_full * 1000
 echo "start_after_full_mv = $&start_after_full_mv"
@@ -95,6 +131,11 @@ echo "line_after_full_mv = $&line_after_full_mv"
 alterparam sequence = 2
 reset
 tran 0.1n 56n
+let last = length(time) - 1
+if time[last] lt 55e-9
+  echo "write_modes: sequence 2 stopped at $&time[last] s"
+  quit 1
+end
 let p_full_shared = -v(vdd_driver) * i(vdd_driver) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
 let p_full_column = -v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
 meas tran e_full_shared integ p_full_shared from=5n to=55n
@@ -109,14 +150,32 @@ alterparam sequence = 1
 alterparam code = 0
 reset
 tran 0.1n 56n
+let last = length(time) - 1
+if time[last] lt 55e-9
+  echo "write_modes: sequence 1 stopped at $&time[last] s"
+  quit 1
+end
 let half = v(vdd)[0] / 2
+let drven_low = -1
+let wlwr_low = -1
+let start_low = -1
+let line_low = -1
 meas tran drven_low when v(xpath.drven)=$&half rise=2
 meas tran start_low find v(xpath.gwbl0) at=drven_low
 meas tran wlwr_low when v(xpath.wlwr)=$&half rise=2
 meas tran line_low find v(xpath.gwbl0) at=wlwr_low
+if drven_low lt 0
+  echo "write_modes: no DRVEN pulse in the low-swing write at code 0"
+  quit 1
+end
+if wlwr_low lt 0
+  echo "write_modes: no WL_WR pulse in the low-swing write at code 0"
+  quit 1
+end
 let full_then_low_start_mv = start_low * 1000
 let full_then_low_line_mv = line_low * 1000
 echo "full_then_low_start_mv = $&full_then_low_start_mv"
 echo "full_then_low_line_mv = $&full_then_low_line_mv"
+quit 0
 .endc
 .end
