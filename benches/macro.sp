@@ -79,15 +79,17 @@ end
 linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* after the 17 preset cycles, read passes start at cycles 33 (checkerboard) and
-* 65 (inverse); Q is sampled 20 ns after each read's rising edge
+* after the 17 preset cycles, read passes start at cycles 33 (checkerboard,
+* rows 0 to 15) and 65 (inverse, rows 1 to 15 and then 0); Q is sampled 20 ns
+* after each read's rising edge
 let bits = 0
 let missing = 0
 let inverse = 0
 while inverse < 2
-  let row = 0
-  while row < 16
-    let cycle = 33 + 32 * inverse + row
+  let read = 0
+  while read < 16
+    let cycle = 33 + 32 * inverse + read
+    let row = read + inverse - 16 * floor((read + inverse) / 16)
     let sample = (5 + 25 * cycle + 20) * 1e-9
     let column = 0
     while column < 16
@@ -105,7 +107,7 @@ while inverse < 2
       end
       let column = column + 1
     end
-    let row = row + 1
+    let read = read + 1
   end
   let inverse = inverse + 1
 end

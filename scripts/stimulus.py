@@ -6,7 +6,8 @@ import sys
 
 PERIOD_NS = 25.0
 FIRST_EDGE_NS = 5.0
-SETUP_NS = 10.0
+# inputs change with the falling clock, so their edges share its time points
+SETUP_NS = 12.5
 EDGE_NS = 0.1
 SOURCE_OHMS = 100
 WORDS = 16
@@ -23,9 +24,15 @@ def write_pass(inverse, full=0, assist=1):
             for row in range(WORDS)]
 
 
-def read_pass(assist=1):
+def read_order(inverse):
+    return [(row + inverse) % WORDS for row in range(WORDS)]
+
+
+# Q holds until the next read, so the inverse pass starts at row 1: read in
+# order from row 0, its first word would equal the last checkerboard word.
+def read_pass(inverse, assist=1):
     return [dict(ce=1, we=0, address=row, full=0, assist=assist, data=None)
-            for row in range(WORDS)]
+            for row in read_order(inverse)]
 
 
 # The run starts from the operating point, where the cells and the control's
@@ -41,7 +48,7 @@ def preset_pass():
 
 
 def macro_sequence():
-    return preset_pass() + write_pass(0) + read_pass() + write_pass(1) + read_pass()
+    return preset_pass() + write_pass(0) + read_pass(0) + write_pass(1) + read_pass(1)
 
 
 SEQUENCES = {"macro": macro_sequence}

@@ -28,7 +28,8 @@ def expected(cycle, column):
     """The checked reads: the checkerboard at cycles 33 to 48, its inverse at 65 to 80."""
     for first, inverse in ((33, 0), (65, 1)):
         if first <= cycle < first + 16:
-            return (cycle - first + column + inverse) % 2
+            row = (cycle - first + inverse) % 16
+            return (row + column + inverse) % 2
     return 0
 
 
@@ -80,6 +81,14 @@ def test_reads_one_cycle_late_fail(tmp_path):
     # a read-out that lags by a cycle gives the row above, the opposite value
     code, found, _ = run(tmp_path, deck(lambda cycle, column: expected(cycle - 1, column)))
     assert code == 0 and found[0] <= 32
+
+
+def test_read_that_leaves_q_unchanged_fails(tmp_path):
+    # the first inverse read keeps the word of the last checkerboard read
+    def q_of(cycle, column):
+        return expected(48, column) if cycle == 65 else expected(cycle, column)
+    code, found, _ = run(tmp_path, deck(q_of))
+    assert code == 0 and found == [496]
 
 
 def test_short_transient_fails_without_a_count(tmp_path):

@@ -27,7 +27,8 @@ def test_macro_sequence_has_both_patterns_and_reads():
     assert [cycle["we"] for cycle in cycles[49:65]] == [1] * 16
     assert [cycle["we"] for cycle in cycles[65:81]] == [0] * 16
     assert cycles[17]["data"][1] == 1 and cycles[49]["data"][1] == 0
-    assert [cycle["address"] for cycle in cycles[65:81]] == list(range(16))
+    assert [cycle["address"] for cycle in cycles[33:49]] == list(range(16))
+    assert [cycle["address"] for cycle in cycles[65:81]] == list(range(1, 16)) + [0]
     assert all(cycle["full"] == 0 for cycle in cycles[17:])
 
 
@@ -42,6 +43,20 @@ def test_preset_writes_the_inverse_at_full_swing_so_every_checked_write_flips():
         assert all(a != b for a, b in zip(first["data"], preset[row]["data"]))
 
 
+def test_every_read_expects_a_word_other_than_the_one_before():
+    cycles = stimulus.macro_sequence()
+    stored = {}
+    previous = None
+    for cycle in cycles:
+        if cycle["we"]:
+            stored[cycle["address"]] = cycle["data"]
+            continue
+        word = stored[cycle["address"]]
+        if previous is not None:
+            assert word != previous
+        previous = word
+
+
 def test_deck_sets_no_initial_condition():
     lines = stimulus.deck_lines("macro", stimulus.macro_sequence())
     assert not any(line.startswith(".ic") for line in lines)
@@ -52,9 +67,9 @@ def test_data_changes_ahead_of_the_rising_edge():
     levels = stimulus.pin_levels(stimulus.macro_sequence())
     text = stimulus.pwl(levels["A0"])
     times = [float(value) for value in re.findall(r"([0-9.]+)n", text)]
-    # A0 changes for cycle 1 ten nanoseconds before its edge at 30 ns
-    assert times[1] == pytest.approx(20.0)
-    assert times[2] == pytest.approx(20.1)
+    # A0 changes for cycle 1 with the falling clock, 12.5 ns before its edge at 30 ns
+    assert times[1] == pytest.approx(17.5)
+    assert times[2] == pytest.approx(17.6)
 
 
 def test_unknown_sequence_fails(tmp_path):
