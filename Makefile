@@ -11,7 +11,7 @@ TOOLS := xschem ngspice signoff python3
 .PHONY: all netlists stimulus setup check-tools check-kit test checkerboard clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS := build/stimulus/macro.sp
+STIMULUS := build/stimulus/macro.sp build/stimulus/short.sp
 
 all: netlists stimulus
 
@@ -46,12 +46,16 @@ build/stimulus/%.sp: scripts/stimulus.py | check-tools
 checkerboard: setup all
 	signoff sim signoff/polarbias.toml macro --corner tt
 
-# sign-off on every configuration, the open items, then the script tests
+# sign-off on every configuration and the script tests side by side, then the open items
+# The tests run beside sign-off, because they fill the cores that the last
+# whole-macro runs leave idle.
 test: setup all
 	@status=0; \
+	python3 -m pytest -q tests >build/pytest.log 2>&1 & tests=$$!; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$tests || status=1; \
+	echo "Script tests (python3 -m pytest -q tests):"; cat build/pytest.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
-	python3 -m pytest -q tests || status=1; \
 	exit $$status
 
 clean:

@@ -1,29 +1,81 @@
-polarbias-sram LRBL of a 1-read: RWL 50% to LRBL below 300 mV, one slice
+polarbias-sram LRBL of a 1-read against the control's own WL_RD
 
 .include spice/slice.spice
+.include spice/row_decoder.spice
+.include spice/control.spice
 
-* The read stack of a cell holding 1 discharges LRBL, and WL_RD may rise only
-* after LRBL has fallen below the LVT buffer's threshold. 300 mV is under that
-* threshold at every corner, so the buffer then passes only weak-inversion
-* current from GRBL. Under Monte Carlo each sample is one weak or strong cell.
+* The read stack of a cell holding 1 discharges LRBL, and the control raises
+* WL_RD after its own delay. LRBL must by then be below 300 mV, under the LVT
+* buffer's threshold at every corner, or the buffer takes charge from GRBL on
+* a 1-read. Under Monte Carlo the cell, the decoder and the control all vary.
 
 vdd vdd 0 {vdd}
 
-* the precharge ends and the footer turns on, as in the control's read cycle
-vpchl pchl 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-vrden rden 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* one read of row 0 at the rising edge at 1 ns
+vclk clk_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rclk clk_source clk 100
+vce ce 0 {vdd}
+vwe we 0 0
+vfull full 0 0
+vassist assist 0 {vdd}
+va0 a0 0 0
+va1 a1 0 0
+va2 a2 0 0
+va3 a3 0 0
 
-* RWL0 through the decoder's final stage, an inv_2, with the other 15 columns'
-* 25 fF of gate and wire
-vrwl_in rwl_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-xrwl rwl_in 0 0 vdd vdd rwl0 sky130_fd_sc_hd__inv_2
+xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq biasen rz
++ wlwr wlrd pchl rden pchgb sae vdd 0 control
+xdecoder aq0 aq1 aq2 aq3 wen ren wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 row_decoder
+
+* GRBL held at its precharge, the write side at rest
+xslice 0 0 vdd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wlwr wlrd pchl rden 0 0 vdd 0 slice
+
+* the other 15 columns on the control's lines and the word lines
+cwlwr wlwr 0 112f
+cdrven drven 0 178f
+cfullq fullq 0 112f
+crz rz 0 112f
+cbiasen biasen 0 122f
+cpchl pchl 0 94f
+crden rden 0 178f
+cwlrd wlrd 0 178f
+cpchgb pchgb 0 112f
+csae sae 0 206f
+cwwl0 wwl0 0 25f
 crwl0 rwl0 0 25f
-
-* WL_RD held low, so that only the cell and the precharge act on LRBL; the
-* write side and the other word lines rest
-xslice 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 pchl rden 0 0 vdd 0 slice
+cwwl1 wwl1 0 25f
+crwl1 rwl1 0 25f
+cwwl2 wwl2 0 25f
+crwl2 rwl2 0 25f
+cwwl3 wwl3 0 25f
+crwl3 rwl3 0 25f
+cwwl4 wwl4 0 25f
+crwl4 rwl4 0 25f
+cwwl5 wwl5 0 25f
+crwl5 rwl5 0 25f
+cwwl6 wwl6 0 25f
+crwl6 rwl6 0 25f
+cwwl7 wwl7 0 25f
+crwl7 rwl7 0 25f
+cwwl8 wwl8 0 25f
+crwl8 rwl8 0 25f
+cwwl9 wwl9 0 25f
+crwl9 rwl9 0 25f
+cwwl10 wwl10 0 25f
+crwl10 rwl10 0 25f
+cwwl11 wwl11 0 25f
+crwl11 rwl11 0 25f
+cwwl12 wwl12 0 25f
+crwl12 rwl12 0 25f
+cwwl13 wwl13 0 25f
+crwl13 rwl13 0 25f
+cwwl14 wwl14 0 25f
+crwl14 rwl14 0 25f
+cwwl15 wwl15 0 25f
+crwl15 rwl15 0 25f
 
 * cell 0 holds 1; the other 15 hold 0, so no leakage through their read stacks
 * helps LRBL down
@@ -44,14 +96,23 @@ xslice 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xslice.xcell14.q)=0 v(xslice.xcell14.qb)={vdd}
 + v(xslice.xcell15.q)=0 v(xslice.xcell15.qb)={vdd}
 
+* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=3
+
 .control
-save v(rwl0) v(xslice.lrbl) v(vdd)
-tran 5p 5n
+save v(rwl0) v(wlrd) v(xslice.lrbl) v(vdd)
+tran 50p 7n
+rusage all
 let half = v(vdd)[0] / 2
-meas tran lrbl_precharge_v find v(xslice.lrbl) at=1n
 meas tran t_rwl when v(rwl0)=$&half rise=1
+meas tran lrbl_precharge_v find v(xslice.lrbl) at=t_rwl
 meas tran t_low when v(xslice.lrbl)=0.3 fall=1 from=t_rwl
+meas tran t_wlrd when v(wlrd)=$&half rise=1
 let t_lrbl = (t_low - t_rwl) * 1e9
+let t_rwl_wlrd = (t_wlrd - t_rwl) * 1e9
+let slack = (t_wlrd - t_low) * 1e9
 echo "t_lrbl_ns = $&t_lrbl"
+echo "t_rwl_wlrd_ns = $&t_rwl_wlrd"
+echo "lrbl_slack_ns = $&slack"
 .endc
 .end

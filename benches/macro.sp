@@ -57,18 +57,18 @@ cq15 q15 0 5f
 * point from converging. The stimulus begins with a full-swing preset pass
 * instead (see scripts/stimulus.py).
 
-* Solver settings, chosen on a four-cycle run of this deck at tt (write rows 0
-* and 1, read them back): with the default trtol of 7 the control's inverter
-* chains lose much of their delay, WL_WR shrinks to a glitch and the writes
-* fail; trtol=2 gives the WL_WR width of trtol=1 within 3%. bypass=1 skips the
-* evaluation of devices whose terminals have not moved and changed the WL_WR
-* width by under 1%. KLU factors the matrix faster than the default solver.
-.option klu bypass=1 trtol=2
+* Solver settings. trtol=3 holds WL_WR within 5% of its width at trtol=1, where
+* the default of 7 widens it by up to 60% (benches/macro_tolerance.sp). A 2 ns
+* print step lets the solver take long steps between the clock edges. bypass=1
+* skips devices whose terminals have not moved, and KLU factors the matrix
+* faster than the default solver.
+.option klu bypass=1 trtol=3
 
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .control
-tran 0.5n 2030n
+tran 2n 2030n
+rusage all
 let last = length(time) - 1
 if time[last] lt 2.025e-6
   echo "macro: transient stopped at $&time[last] s"
@@ -95,7 +95,7 @@ while inverse < 2
     while column < 16
       * a Q that was not simulated leaves the -1 in place
       let level = -1
-      let level = v(q$&column)[floor(sample / 0.5e-9 + 0.5)]
+      let level = v(q$&column)[floor(sample / 2e-9 + 0.5)]
       if level lt -0.5
         let missing = missing + 1
       end

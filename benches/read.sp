@@ -22,8 +22,9 @@ vfull full_source 0 0
 rfull full_source full 100
 vassist assist_source 0 {vdd}
 rassist assist_source assist 100
-* row 0 holds 0 and is read in cycle 0, row 1 holds 1 and is read in cycle 1
-va0 a0_source 0 pwl(0 0 20n 0 20.1n {vdd})
+* row 1 holds 1 and is read in cycle 0, row 0 holds 0 and is read in cycle 1, so
+* the 0-read finds LRBL as the 1-read left it; inputs change with the falling clock
+va0 a0_source 0 pwl(0 {vdd} 17.5n {vdd} 17.6n 0)
 ra0 a0_source a0 100
 va1 a1 0 0
 va2 a2 0 0
@@ -76,7 +77,7 @@ crwl15 rwl15 0 25f
 
 * the other 15 columns: sense amplifiers on the same VREF, read buffers that read the
 * opposite value of column 0 (the worst kickback on VREF)
-vother other_source 0 pwl(0 0 20n 0 20.1n {vdd})
+vother other_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rother other_source other_lrbl 100
 xsense1 grbl1_near vref sae pchgb q1 vdd 0 sense_amp
 cgrbl1n grbl1_near 0 165f
@@ -187,28 +188,36 @@ cq15 q15 0 5f
 .ic v(xcolumn.xslice.xcell0.q)=0 v(xcolumn.xslice.xcell0.qb)={vdd}
 + v(xcolumn.xslice.xcell1.q)={vdd} v(xcolumn.xslice.xcell1.qb)=0
 
+* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=3
+
 .control
+save v(vdd) v(rwl0) v(sae) v(q0) v(xcolumn.grbl_near) v(xcolumn.xslice.lrbl)
 tran 0.1n 55n
 let half = v(vdd)[0] / 2
 
-* access of the 0-read in cycle 0: RWL at 50% to 100 mV below the precharged GRBL
+* droop of GRBL at SAE in the 1-read of cycle 0
+meas tran t_sae when v(sae)=$&half rise=1
+meas tran grbl_sae find v(xcolumn.grbl_near) at=t_sae
+let droop = (v(vdd)[0] - grbl_sae) * 1000
+echo "grbl_one_droop_mv = $&droop"
+
+* LRBL as the 0-read of cycle 1 starts, after the 1-read discharged it
 meas tran t_rwl when v(rwl0)=$&half rise=1
+meas tran lrbl_start find v(xcolumn.xslice.lrbl) at=t_rwl
+echo "lrbl_before_zero_v = $&lrbl_start"
+
+* access of the 0-read: RWL at 50% to 100 mV below the precharged GRBL
 meas tran grbl_start find v(xcolumn.grbl_near) at=t_rwl
 let target = grbl_start - 0.1
 meas tran t_drop when v(xcolumn.grbl_near)=$&target fall=1 from=t_rwl
 let t_access = (t_drop - t_rwl) * 1e9
 echo "t_access_ns = $&t_access"
 
-* droop of GRBL at SAE in the 1-read of cycle 1
-meas tran t_sae when v(sae)=$&half rise=2
-meas tran grbl_sae find v(xcolumn.grbl_near) at=t_sae
-let droop = (v(vdd)[0] - grbl_sae) * 1000
-echo "grbl_one_droop_mv = $&droop"
-
 * both values read, with the other 15 amplifiers reading the opposite value
-meas tran q_zero find v(q0) at=25n
-meas tran q_one find v(q0) at=50n
-let reads = (q_zero lt half) + (q_one gt half)
+meas tran q_one find v(q0) at=25n
+meas tran q_zero find v(q0) at=50n
+let reads = (q_one gt half) + (q_zero lt half)
 echo "reads_ok = $&reads"
 .endc
 .end

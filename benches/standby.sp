@@ -79,6 +79,9 @@ cq15 q15 0 5f
 
 .save v(vdd) i(vdd) i(vbp) i(vbn) i(vref)
 
+* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=3
+
 .control
 tran 0.5n 200n
 let last = length(time) - 1

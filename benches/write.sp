@@ -58,15 +58,28 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .ic v(xpath.xcontrol.xce.a_1059_315#)=0 v(xpath.xcontrol.xce.a_891_413#)={vdd}
 + v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
 
+* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=3
+
 .control
 tran 0.1n 56n
 let half = v(vdd)[0] / 2
 
 * write time, WL_WR at 50% to the storage nodes crossing, both directions
+* A failed measure keeps its old value, so each starts at -1 and a run in which
+* any is missing prints no write time.
+let wlwr_one = -1
+let flip_one = -1
+let wlwr_zero = -1
+let flip_zero = -1
 meas tran wlwr_one when v(xpath.wlwr)=$&half rise=1
 meas tran flip_one when v(xpath.xslice.xcell0.q)=v(xpath.xslice.xcell0.qb) cross=1
 meas tran wlwr_zero when v(xpath.wlwr)=$&half rise=2
 meas tran flip_zero when v(xpath.xslice.xcell0.q)=v(xpath.xslice.xcell0.qb) cross=2
+if wlwr_one lt 0 or flip_one lt 0 or wlwr_zero lt 0 or flip_zero lt 0
+  echo "write: a WL_WR edge or a cell flip is missing"
+  quit 1
+end
 let t_one = (flip_one - wlwr_one) * 1e9
 let t_zero = (flip_zero - wlwr_zero) * 1e9
 let t_write = t_one

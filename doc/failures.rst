@@ -168,6 +168,25 @@ Whole-macro run time (missed, second attempt)
    10 minutes and the function rows stay listed. Next step: fewer and slower
    delay stages in the control, which also saves its switching power.
 
+Control rebuilt on delay cells
+   The control's 95 delay units of inv_1 pairs were replaced by kit delay
+   cells. Each access flips a toggle flop of its kind, and every pulse is the
+   XOR of two points of one delay line, so each line switches once per access.
+   The first version set WL_WR by one dlygate4sd2_1: 0.16 ns at tt, which the
+   XOR and its buffers swallowed in every second write, because the two
+   directions through the line differ by about 0.03 ns. Fix: WL_WR is set by a
+   dlygate4sd3_1 (0.44 ns at tt) and driven by xor2_2 and buf_8.
+
+Delay cells that do not slow down at ss
+   At ss, 1.45 V, -40 C a dlygate4sd3_1 delayed 0.5 ns, against 0.42 ns at tt,
+   while the logic that drives DRVEN, WLRD and SAE was 2.5 times slower (the
+   kit's ss Liberty, at 1.40 V, gives 1.8 ns, which the models here do not
+   show). With three cells on the read line, WLRD closed before SAE and WLWR
+   opened 0.67 ns after DRVEN. Fix: four cells before WL_WR, two between
+   REN and WLRD and three between WLRD and SAE, so that every interval holds at
+   ss, where the cells are fastest against the logic, and the slow-PMOS corner
+   sf, where they are slowest (``control`` bench at all five corners).
+
 Shared energy counted once per column
    The write-modes bench gave a write energy ratio of 85% at code 5. Cause: the
    energy of the control and the swing reference, which serve all 16 bits, was
@@ -196,6 +215,29 @@ Print step capping the time step
    A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took
    614 time points. Fix: 0.1 ns in the read and write benches, 0.5 ns in the
    macro, where the reads are sampled on that grid.
+
+Benches
+-------
+
+Minimum-swing search that passed an unwritten cell
+   The minswing bench started its figure at 0 and updated it only when a step
+   wrote the cell, so a cell that no step wrote printed 0 mV, and its top of
+   VG = 1.3 V was below what code 7 can need at ss. Fix: before the bisection,
+   VG = 0 must leave the cell as it was and VG = VDD must write it, otherwise
+   the run fails. A test with WWL tied low checks it.
+
+Offset bench that passed a dead receiver
+   The lwr_offset bench averaged the trips of both write directions, so a
+   receiver that never flipped printed 0, and so did a reversed bias. Fix: a
+   check at +150 and -150 mV in each direction, with ``offset_mv`` taken when
+   writing 1 and ``offset_mirror_mv`` when writing 0. Tests with WL_WR tied low
+   and with the bias swapped check it. At sf, -40 C the receiver needed more
+   than 4 ns to pass half of VDD at the ends, so the transient is 8 ns.
+
+ASSIST-low write over a cell that held the data
+   The write_modes bench wrote 0 with ASSIST low over a cell that already held
+   0, so ``assist_off_written`` could not fail. Fix: the ASSIST-low write writes
+   1 over a cell shown to hold 0.
 
 Measurement scripts
 -------------------

@@ -51,7 +51,12 @@ def macro_sequence():
     return preset_pass() + write_pass(0) + read_pass(0) + write_pass(1) + read_pass(1)
 
 
-SEQUENCES = {"macro": macro_sequence}
+# two writes and two reads, for the tolerance check of the whole macro
+def short_sequence():
+    return write_pass(0)[:2] + read_pass(0)[:2]
+
+
+SEQUENCES = {"macro": macro_sequence, "short": short_sequence}
 
 
 def pin_levels(cycles):

@@ -44,7 +44,8 @@ def deck(q_of, stop_ns=2030):
             points.append(f"{start + PERIOD_NS - 0.1:g}n {level:g}")
         lines.append(f"vq{column} q{column} 0 pwl(0 0 {' '.join(points)})")
         lines.append(f"rq{column} q{column} 0 1meg")
-    block = control_block().replace("tran 0.5n 2030n", f"tran 0.5n {stop_ns}n")
+    block, count = re.subn(r"^tran (\S+) 2030n$", rf"tran \g<1> {stop_ns}n", control_block(), flags=re.M)
+    assert count == 1, "the macro bench has no 'tran STEP 2030n' line"
     return "\n".join(lines) + "\n" + block + "\n.end\n"
 
 

@@ -64,19 +64,25 @@ C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=GRBL}
 C {lab_pin.sym} 580 -300 0 0 {name=l26 lab=LRBL}
 C {lab_pin.sym} 620 -270 0 1 {name=l27 lab=RB}
 C {lab_pin.sym} 620 -300 0 1 {name=l28 lab=VSS}
-T {LVT at GRBL: 30 uA with LRBL only 0.7 V at ss, so no charge taken from GRBL on a 1-read} 660 -320 0 0 0.2 0.2 {}
+T {LVT at GRBL, so a 1-read takes no charge from GRBL} 660 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -150 0 0 {name=MBUFW W=3 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l29 lab=RB}
 C {lab_pin.sym} 580 -150 0 0 {name=l30 lab=WLRD}
 C {lab_pin.sym} 620 -120 0 1 {name=l31 lab=VSSRD}
 C {lab_pin.sym} 620 -150 0 1 {name=l32 lab=VSS}
 T {as MBUFL} 660 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MPCH W=0.84 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPCH W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l34 lab=PCHL}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=RDEN}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=LRBL}
-C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VSS}
-T {NMOS precharge to VDD - VT restores 15 fF in the low half cycle} 660 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 0 0 1 {name=l36 lab=VDD}
+T {PMOS precharge to the full VDD, so a 0-read buffer has its whole gate drive at ss; minimum width restores 20 fF in 0.5 ns} 660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MVPRE W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=l42 lab=PCHL}
+C {lab_pin.sym} 620 330 0 1 {name=l43 lab=VSSRD}
+C {lab_pin.sym} 620 300 0 1 {name=l44 lab=VSS}
+T {VSSRD to VDD - VT between reads, then floating, so idle read stacks and buffers leak nothing; minimum size} 660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MFOOT W=4 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l37 lab=VSSRD}
 C {lab_pin.sym} 580 150 0 0 {name=l38 lab=RDEN}
