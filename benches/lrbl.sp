@@ -96,8 +96,8 @@ crwl15 rwl15 0 25f
 + v(xslice.xcell14.q)=0 v(xslice.xcell14.qb)={vdd}
 + v(xslice.xcell15.q)=0 v(xslice.xcell15.qb)={vdd}
 
-* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
-.option trtol=3
+* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=2
 
 .control
 save v(rwl0) v(wlrd) v(xslice.lrbl) v(vdd)

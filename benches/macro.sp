@@ -57,12 +57,12 @@ cq15 q15 0 5f
 * point from converging. The stimulus begins with a full-swing preset pass
 * instead (see scripts/stimulus.py).
 
-* Solver settings. trtol=3 holds WL_WR within 5% of its width at trtol=1, where
+* Solver settings. trtol=2 holds WL_WR within 5% of its width at trtol=1, where
 * the default of 7 widens it by up to 60% (benches/macro_tolerance.sp). A 2 ns
 * print step lets the solver take long steps between the clock edges. bypass=1
 * skips devices whose terminals have not moved, and KLU factors the matrix
 * faster than the default solver.
-.option klu bypass=1 trtol=3
+.option klu bypass=1 trtol=2
 
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 

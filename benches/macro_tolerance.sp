@@ -1,4 +1,4 @@
-polarbias-sram macro tolerance: two writes and two reads at trtol=1 and at trtol=3
+polarbias-sram macro tolerance: two writes and two reads at trtol=1 and at trtol=2
 
 .include spice/slice.spice
 .include spice/column.spice
@@ -108,8 +108,8 @@ end
 set word1_t1 = "$&word"
 set bits_t1 = "$&good"
 
-* run at trtol=3, the setting of every bench that holds the control
-option trtol=3
+* run at trtol=2, the setting of every bench that holds the control
+option trtol=2
 tran 2n 105n
 rusage all
 let half = v(vdd)[0] / 2
@@ -119,8 +119,8 @@ meas tran on2 when v(xmacro.wlwr)=$&half rise=2
 meas tran off2 when v(xmacro.wlwr)=$&half fall=2
 let width1 = (off1 - on1) * 1e9
 let width2 = (off2 - on2) * 1e9
-set width1_t3 = "$&width1"
-set width2_t3 = "$&width2"
+set width1_t2 = "$&width1"
+set width2_t2 = "$&width2"
 
 * reads of rows 0 and 1 in cycles 2 and 3, sampled 20 ns after their edges
 linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -139,7 +139,7 @@ while column < 16
   end
   let column = column + 1
 end
-set word0_t3 = "$&word"
+set word0_t2 = "$&word"
 let word = 0
 let weight = 1
 let column = 0
@@ -153,26 +153,26 @@ while column < 16
   end
   let column = column + 1
 end
-set word1_t3 = "$&word"
-set bits_t3 = "$&good"
+set word1_t2 = "$&word"
+set bits_t2 = "$&good"
 
 * compare the two runs
 let w1a = $width1_t1
 let w1b = $width2_t1
-let w3a = $width1_t3
-let w3b = $width2_t3
+let w2a = $width1_t2
+let w2b = $width2_t2
 echo "wlwr_width1_trtol1_ns = $&w1a"
 echo "wlwr_width2_trtol1_ns = $&w1b"
-echo "wlwr_width1_ns = $&w3a"
-echo "wlwr_width2_ns = $&w3b"
-let error = 100 * abs(w3a - w1a) / w1a
-let error_b = 100 * abs(w3b - w1b) / w1b
+echo "wlwr_width1_ns = $&w2a"
+echo "wlwr_width2_ns = $&w2b"
+let error = 100 * abs(w2a - w1a) / w1a
+let error_b = 100 * abs(w2b - w1b) / w1b
 if error_b gt error
   let error = error_b
 end
 echo "wlwr_width_error_pct = $&error"
 echo "bits_ok_trtol1 = $bits_t1"
-echo "bits_ok = $bits_t3"
+echo "bits_ok = $bits_t2"
 
 * bits that the two settings read differently
 let differ = 0
@@ -180,10 +180,10 @@ let read = 0
 while read < 2
   if read eq 0
     let first = $word0_t1
-    let second = $word0_t3
+    let second = $word0_t2
   else
     let first = $word1_t1
-    let second = $word1_t3
+    let second = $word1_t2
   end
   let index = 0
   while index < 16

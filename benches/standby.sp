@@ -79,8 +79,8 @@ cq15 q15 0 5f
 
 .save v(vdd) i(vdd) i(vbp) i(vbn) i(vref)
 
-* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
-.option trtol=3
+* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=2
 
 .control
 tran 0.5n 200n

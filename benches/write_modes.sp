@@ -61,8 +61,8 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .ic v(xpath.xcontrol.xce.a_1059_315#)=0 v(xpath.xcontrol.xce.a_891_413#)={vdd}
 + v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
 
-* trtol=3 as in the macro bench, where it holds WL_WR within 5% of trtol=1
-.option trtol=3
+* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+.option trtol=2
 
 .control
 * sequence 0 at code 5: low-swing writes, ASSIST low, low swing after full swing
