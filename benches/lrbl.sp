@@ -96,6 +96,11 @@ crwl15 rwl15 0 25f
 + v(xslice.xcell14.q)=0 v(xslice.xcell14.qb)={vdd}
 + v(xslice.xcell15.q)=0 v(xslice.xcell15.qb)={vdd}
 
+* start the read toggle flop at 0, because an operating point that left it
+* half way let its delay line ripple through the first read (one sample in 20
+* at ff, 105 C raised WL_RD before RWL)
+.ic v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
+
 * trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
 .option trtol=2
 

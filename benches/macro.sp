@@ -104,6 +104,8 @@ while inverse < 2
       let expect = sum - 2 * floor(sum / 2)
       if got eq expect
         let bits = bits + 1
+      else
+        echo "macro: cycle $&cycle, row $&row, column $&column read $&got"
       end
       let column = column + 1
     end

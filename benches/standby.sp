@@ -90,8 +90,14 @@ if time[last] lt 199e-9
   quit 1
 end
 * every supply and bias pin, averaged over the last 100 ns of standby
-let total = abs(i(vdd)) + abs(i(vbp)) + abs(i(vbn)) + abs(i(vref))
-meas tran leak avg total from=100n to=200n
+* Each pin's current is averaged before its magnitude is taken, because the
+* trapezoidal rule leaves a ringing of about 100 uA on the ideal supply, which
+* an average of the magnitude would count as leakage.
+meas tran leak_vdd avg i(vdd) from=100n to=200n
+meas tran leak_vbp avg i(vbp) from=100n to=200n
+meas tran leak_vbn avg i(vbn) from=100n to=200n
+meas tran leak_vref avg i(vref) from=100n to=200n
+let leak = abs(leak_vdd) + abs(leak_vbp) + abs(leak_vbn) + abs(leak_vref)
 let leak_ua = leak * 1e6
 echo "leak_ua = $&leak_ua"
 .endc

@@ -63,8 +63,8 @@ showed; figures name their bench and corner and come from the schematic.
        so a marginal column fails with no flag.
      - serious
      - The control forces full swing whenever the captured ASSIST is low.
-     - ``write.assist_off_swing_v`` at least 1.3 V and
-       ``write.assist_off_written`` equal to 1 (rows ``assist_off_*``). Met at tt: the line reaches 1.71 V and the cell is written.
+     - ``write_modes.assist_off_swing_v`` at least 1.3 V and
+       ``write_modes.assist_off_written`` equal to 1 (rows ``assist_off_*``). Met at tt: the line reaches 1.71 V and the cell is written.
    * - DR7
      - Receiver crowbar current during WL_WR adds about 115 fJ per bit and
        breaks the 50% energy row.
@@ -131,3 +131,107 @@ showed; figures name their bench and corner and come from the schematic.
        needs the settling time given in the datasheet.
      - The control bench's case with FULL changing 0.5 ns after the edge
        (row ``control_checks``). Met: all 409 checks pass at tt (single run of the control bench on the final netlist). Cutting the output drivers had cost 25 checks on WL_WR, fixed by its buf_16.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its netlists, benches, pending list
+and documents, with a 25-cycle whole-macro run at ss and the macro deck's
+solver statistics at tt. Each finding is covered by the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R1
+     - The whole-macro runs take 79 to 105 minutes against the 15-minute
+       budget, so CI cut them and the function rows were never judged.
+     - serious
+     - A control whose pulses come from the clock edges and a few kit delay
+       cells, a 2 ns print step and a tolerance chosen on WL_WR.
+     - Rows ``function_typical`` and ``function_corners`` in every CI run,
+       the ``macro_tolerance`` rows, and the profile in doc/cpu_time.rst.
+       @R1@
+   * - R2
+     - LRBL, precharged through an NMOS, came back only to about 0.7 V at ss,
+       so a 0 that followed a 1 in a column read as 1 (272 of 512 bits).
+     - serious
+     - LRBL precharged to VDD through a PMOS on RDEN, and VSSRD through an
+       NMOS on PCHL, floating near VDD less a threshold between reads.
+     - Rows ``read_access`` and ``read_both_values`` on a read bench that
+       reads a 1 and then a 0 in one column at every corner, with
+       ``read.lrbl_before_zero_v`` printed. @R2@
+   * - R3
+     - The minimum-swing search printed 0 mV for a cell that never wrote.
+     - serious
+     - VG = 0 must leave the cell alone and VG = VDD must write it, or the
+       bench exits non-zero.
+     - tests/test_minswing.py with WWL tied low (tests/cases). The test
+       passes in every CI run.
+   * - R4
+     - The offset bench averaged both directions, which passed a dead
+       receiver and hid a reversed bias.
+     - serious
+     - A bracket check at +150 and -150 mV, ``offset_mv`` written as a 1
+       with its own bias, and ``offset_mirror_mv`` as a row of its own.
+     - Rows ``lwr_offset_sigma`` and ``lwr_offset_mirror_sigma``, and
+       tests/test_lwr_offset.py with WL_WR tied low and with the bias
+       swapped. @R4@
+   * - R5
+     - The ASSIST-low write wrote 0 over a 0, so its row could not fail.
+     - serious
+     - The ASSIST-low write writes 1 over a cell shown to hold 0.
+     - Rows ``assist_off_swing`` and ``assist_off_written`` (figures
+       ``write_modes.assist_off_*``), and tests/test_write_modes.py, where a
+       control that ignores ASSIST low gives 0.31 V against 1.3 V. @R5@
+   * - R6
+     - WL_RD rose 0.457 ns after RWL at fs, 105 C, before LRBL of a 1-cell
+       had fallen at 4.5 sigma.
+     - serious
+     - The LRBL bench is driven by the control and the decoder, and each
+       sample prints the slack from LRBL below 300 mV to WL_RD.
+     - Rows ``lrbl_slack_mean_*`` and ``lrbl_slack_sigma_*`` with their
+       goals, 20 samples at each corner and both temperature ends. @R6@
+   * - R7
+     - The first read of the inverse pass expected the word that the last
+       checkerboard read had left on Q.
+     - serious
+     - The inverse pass reads rows 1 to 15 and then 0.
+     - tests/test_macro_count.py, whose case with one read leaving Q
+       unchanged counts 496 bits. The test passes in every CI run.
+   * - R8
+     - swing_levels and swing_droop sample the line 3 ns after DRVEN, while
+       WL_WR opens earlier.
+     - moderate
+     - Sample at WL_WR's 50% point.
+     - Not changed yet. The rows still sample 3 ns after DRVEN.
+   * - R9
+     - The minimum swing misses its goal at fs, with a sigma four times the
+       receiver's offset sigma.
+     - serious
+     - Find the source of the spread and change the circuit.
+     - Locked rows ``min_swing_*`` and their mirror. Open, listed in
+       signoff/pending. @R9@
+   * - R10
+     - VG needs 3.6 us to settle after standby, and the line level is 15 to
+       26 mV off its tap at ff, sf and fs.
+     - serious
+     - A wake boost of the loop, and a replica that tracks the data switch.
+     - Rows ``swing_wake`` and ``swing_levels``. Open, listed in
+       signoff/pending. @R10@
+   * - R11
+     - The old control took 209 of 566 fJ per bit of a write.
+     - moderate
+     - The lean control of R1.
+     - The write bench's energy split. @R11@
+   * - R12
+     - Standby drew 17.1 uA at ff, 1.95 V, 105 C.
+     - moderate
+     - A breakdown by block, then the header and raised rails of DR9.
+     - Stretch row ``standby_leakage``. Not changed yet. @R12@
+
