@@ -176,6 +176,25 @@ Whole-macro run time (missed, second attempt)
    10 minutes and the function rows stay listed. Next step: fewer and slower
    delay stages in the control, which also saves its switching power.
 
+Whole-macro run time (missed, third attempt)
+   With the lean control, trtol=2 and a 2 ns print step, the whole-macro run
+   needs about 139 accepted and 43 rejected time points a cycle and 25 to
+   34 minutes of one core (runs at tt, sf and fs beside two to seven other
+   runs), against 15 minutes. The control still has 1,174 of the macro's 5,898
+   transistors, because the kit's buf_8, buf_16 and xor2_2 drivers count each
+   finger, and its delay cells switch in sequence for about 4 ns after each
+   rising clock edge. At the default trtol the run would need about 95 points
+   a cycle, but WL_WR then drifts by up to 60%. The function rows are now met
+   in CI at every corner, and the budget stays listed under macro-run-time
+   with its profile in doc/cpu_time.rst.
+
+Sixteen bits lost at sf at trtol=3
+   With WL_WR widened, the whole-macro run at sf and trtol=3 read 496 of 512
+   bits, while ss, ff, tt (512) and the same deck at trtol=2 (512) read every
+   bit. The bench printed only the count, so the wrong bits are not known.
+   The bench now lists every wrong bit with its cycle, row and column. The
+   cause is still open, and sf at trtol=2 is the case to watch.
+
 Control rebuilt on delay cells
    The control's 95 delay units of inv_1 pairs were replaced by kit delay
    cells. Each access flips a toggle flop of its kind, and every pulse is the
@@ -265,6 +284,26 @@ ASSIST-low write over a cell that held the data
    The write_modes bench wrote 0 with ASSIST low over a cell that already held
    0, so ``assist_off_written`` could not fail. Fix: the ASSIST-low write writes
    1 over a cell shown to hold 0.
+
+LRBL bench started from a half-set toggle flop
+   One sample in 20 of the LRBL bench at ff, 105 C raised WL_RD 0.11 ns
+   before RWL. Cause: the operating point left the read toggle flop at 1.41 V,
+   which settled to 0 just before the first clock edge and sent an extra edge
+   down the read delay line. Fix: an initial condition starts the toggle flop
+   at 0, and the sample's slack became 0.32 ns like the others.
+
+Standby leakage taken from a ringing supply current
+   The standby bench averaged the magnitude of the pin currents, and the
+   trapezoidal rule leaves a ringing of about 150 uA on the ideal supply, so
+   it printed 157 uA at ff, 1.95 V, 105 C (and 17.1 uA before, with other
+   settings), where the average supply current was 2.2 uA. Fix: each pin's
+   current is averaged first, then the magnitudes are added.
+
+LRBL slack goal across corners
+   A goal takes the worst mean and the worst sigma of its rows over every
+   condition, so one goal over all corners paired the 0.36 ns mean slack of ff
+   with the 0.09 ns sigma of sf and failed, although every corner met it on
+   its own. Fix: each corner has its own pair of slack rows and its own goal.
 
 Measurement scripts
 -------------------

@@ -104,13 +104,14 @@ xpchgb_drive read_pulse VSS VSS VDD VDD pchgb_drive sky130_fd_sc_hd__buf_4
 xpchgb pchgb_drive VSS VSS VDD VDD PCHGB sky130_fd_sc_hd__buf_4
 
 * delay the read
-* read_wordline opens REN once the precharges are off, read_lrbl and read_sense
-* open WLRD after LRBL of a 1-cell has fallen, read_grbl1, read_grbl2 and
-* read_strobe fire SAE past the 100 mV point on GRBL, and read_close ends WLRD
-* once the latch has resolved.
+* read_wordline opens REN once the precharges are off. read_lrbl, read_settle
+* and read_sense open WLRD after LRBL of a 1-cell has fallen, at 4.5 sigma at
+* ss, -40 C. read_grbl1, read_grbl2 and read_strobe fire SAE past the 100 mV
+* point on GRBL, and read_close ends WLRD once the latch has resolved.
 xread_wordline read_toggle VSS VSS VDD VDD read_wordline sky130_fd_sc_hd__clkdlybuf4s25_1
 xread_lrbl read_wordline VSS VSS VDD VDD read_lrbl sky130_fd_sc_hd__dlygate4sd3_1
-xread_sense read_lrbl VSS VSS VDD VDD read_sense sky130_fd_sc_hd__dlygate4sd3_1
+xread_settle read_lrbl VSS VSS VDD VDD read_settle sky130_fd_sc_hd__dlygate4sd1_1
+xread_sense read_settle VSS VSS VDD VDD read_sense sky130_fd_sc_hd__dlygate4sd3_1
 xread_grbl1 read_sense VSS VSS VDD VDD read_grbl1 sky130_fd_sc_hd__dlygate4sd3_1
 xread_grbl2 read_grbl1 VSS VSS VDD VDD read_grbl2 sky130_fd_sc_hd__dlygate4sd3_1
 xread_strobe read_grbl2 VSS VSS VDD VDD read_strobe sky130_fd_sc_hd__dlygate4sd3_1
