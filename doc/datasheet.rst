@@ -12,7 +12,9 @@ Operation
 You make one access in each cycle of CLK, at up to 40 MHz. CE, WE, A, D, FULL
 and ASSIST are captured at the rising edge and hold for the whole cycle. Word
 lines and pulses end at the falling edge, and the bit-lines return to
-precharge in the low half cycle.
+precharge in the low half cycle. Between reads LRBL sits at VDD and the
+read rail VSSRD floats near VDD less a threshold, so neither leaks through the
+cells that are not read.
 
 A write drives each global write bit-line pair to (VSW, 0) for a 1 and to
 (0, VSW) for a 0, with VSW = (CODE + 2) x 50 mV. With ASSIST high, the
@@ -24,6 +26,10 @@ read.
 Timing
 ------
 
+The figures below come from the whole CI run of 2026-12-22 20:03 on a clean clone, on
+the schematic. Read access is taken on a 0-read that directly follows a 1-read
+in the same column, and write time at code 5.
+
 .. list-table::
    :header-rows: 1
 
@@ -33,66 +39,171 @@ Timing
      - Source
    * - Read access, RWL 50% to a 100 mV drop on GRBL
      - tt, 1.8 V, 25 C
-     - 0.64 ns
-     - schematic, whole signoff run
-   * - 
+     - 1.03 ns
+     - read bench
+   * -
      - ss, 1.45 V, -40 C / 105 C
-     - 2.15 / 1.38 ns
-     - schematic, whole signoff run
-   * - 
+     - 1.17 / 1.45 ns
+     - read bench
+   * -
      - ff, 1.95 V, 105 C
-     - 0.48 ns
-     - schematic, whole signoff run
-   * - 
+     - 0.80 ns
+     - read bench
+   * -
      - sf / fs, 1.45 V
-     - 1.35 / 1.24 ns
-     - schematic, whole signoff run
+     - 2.62 / 1.63 ns
+     - read bench
    * - Write, WL_WR 50% to the cell flipping, code 5
      - tt, 1.8 V, -40 C / 105 C
-     - 1.27 / 1.19 ns
-     - schematic, whole CI run of 2026-12-22 01:54
-   * - 
+     - 1.06 / 1.11 ns
+     - write bench
+   * -
      - ss, 1.45 V, -40 C / 105 C
-     - 2.88 / 2.35 ns
-     - schematic, whole CI run of 2026-12-22 01:54
-   * - 
+     - 2.20 / 1.82 ns
+     - write bench
+   * -
      - ff, 1.95 V, -40 C / 105 C
-     - 0.93 ns / the write of 0 did not flip the cell (open)
-     - schematic, whole CI run of 2026-12-22 01:54
-   * - 
+     - 0.82 / 0.86 ns
+     - write bench
+   * -
      - sf, 1.45 V, -40 C / 105 C
-     - 2.56 / 1.83 ns
-     - schematic, whole CI run of 2026-12-22 01:54
-   * - 
+     - 2.66 / 1.81 ns
+     - write bench
+   * -
      - fs, 1.45 V, -40 C / 105 C
-     - 2.06 / 1.90 ns
-     - schematic, whole CI run of 2026-12-22 01:54
+     - 1.83 / 1.62 ns
+     - write bench
+
+The control's pulses come from the rising clock edge through the kit's delay
+cells and end at the falling edge. Its intervals, from the control bench with
+the loads of 16 columns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval (ns)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
    * - CLK rising to DRVEN
-     - tt / ss
-     - 0.88 / 2.17 ns
-     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
+     - 0.99
+     - 2.56
+     - 0.79
+     - 2.45
+     - 1.43
    * - CLK rising to WL_WR
-     - tt / ss
-     - 2.26 / 5.59 ns
-     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
+     - 2.42
+     - 3.99
+     - 1.85
+     - 6.51
+     - 3.69
    * - WL_WR width
-     - tt / ss
-     - 0.41 / 0.98 ns
-     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
+     - 0.58
+     - 0.87
+     - 0.47
+     - 1.41
+     - 0.89
+   * - WL_WR falling to WEN
+     - 0.13
+     - 0.38
+     - 0.09
+     - 0.51
+     - 0.17
+   * - FULLQ settled before DRVEN
+     - 0.27
+     - 0.87
+     - 0.19
+     - 0.76
+     - 0.40
+   * - CLK rising to RZ
+     - 1.08
+     - 2.67
+     - 0.87
+     - 2.73
+     - 1.62
+   * - CLK rising to REN
+     - 0.83
+     - 2.05
+     - 0.65
+     - 1.84
+     - 1.26
+   * - REN to WL_RD
+     - 1.11
+     - 1.75
+     - 0.87
+     - 3.08
+     - 1.69
    * - REN to SAE
-     - tt / ss
-     - 1.46 / 3.62 ns
-     - schematic, control bench, single runs before its output drivers went from buf_16 to buf_4 and buf_8
+     - 2.39
+     - 3.37
+     - 1.83
+     - 6.61
+     - 3.59
+   * - SAE to the end of WL_RD
+     - 0.36
+     - 0.18
+     - 0.27
+     - 0.82
+     - 0.62
+
+The control bench checks 409 logic cases at each corner (captured FULL and
+ASSIST, the wake window, the order of the pulses and the return to VSS after
+full swing), and none failed at any corner. The LRBL of a 1-read falls below
+300 mV before WL_RD rises with a slack of 0.25 ns or more at mean minus
+4.5 sigma at every corner and both temperature ends (LRBL bench, 20 samples
+each).
+
+Energy
+------
+
+The write bench gives the energy of a write per bit at code 5, with the shared
+control and swing reference divided over the 16 columns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (fJ)
+     - tt, -40 C
+     - ss, 105 C
+     - ff, 105 C
+   * - Global write lines
+     - 200
+     - 161
+     - 268
+   * - Local lines and receiver
+     - 81
+     - 44
+     - 102
+   * - VSSL and VSSR rails
+     - 51
+     - 36
+     - 71
+   * - Control
+     - 170
+     - 112
+     - 227
+   * - Swing reference
+     - 21
+     - 13
+     - 32
+   * - Total
+     - 523
+     - 365
+     - 700
+
+At tt a low-swing write at code 5 takes 53.6% of a full-swing write
+(write_modes bench). The locked energy row is judged at the calibrated code,
+whose bench is not built yet.
 
 Function
 --------
 
 The whole macro at code 5 with ASSIST on, after a full-swing preset pass,
 wrote the checkerboard to all 16 words, read them, then did the same with the
-inverse: 512 of 512 bits at tt, ff, sf and fs, and 272 of 512 at ss, 1.45 V,
--40 C, whose cause is not found yet (schematic, the ``macro`` runs of the whole
-CI run of 2026-12-22 01:54, 79 to 105 minutes each). CI cuts these runs,
-so the function rows stay open.
+inverse: 512 of 512 bits at tt, ss, ff, sf and fs (the ``macro`` runs of the
+same CI run, 28 to 34 minutes each).
 
 Use
 ---

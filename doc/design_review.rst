@@ -38,7 +38,7 @@ showed; figures name their bench and corner and come from the schematic.
      - Offset and minimum-swing rows run at both sf and fs, write time at both
        temperature ends of every corner.
      - Locked rows ``lwr_offset_sigma``, ``min_swing_mean``,
-       ``min_swing_sigma`` and ``write_time``. Offset sigma 11.0 mV at sf and 11.5 mV at fs (met). Write time at most 2.92 ns, at ss and -40 C (met). Minimum swing misses its goal at fs (356 mV). Listed in signoff/pending.
+       ``min_swing_sigma`` and ``write_time``. Offset sigma 13.1 mV at sf and 12.1 mV at fs (met). Write time at most 2.66 ns, at sf and -40 C (met). Minimum swing misses its goal at fs (357 mV at -40 C alone). Listed in signoff/pending (whole CI run of 2026-12-22 20:03).
    * - DR4
      - After full-swing writes, a line left at VDD hands the next low-swing
        write of the same data several codes too much, so calibration can latch
@@ -55,9 +55,9 @@ showed; figures name their bench and corner and come from the schematic.
      - serious
      - The LRBL device of the buffer sits at GRBL, VREF is decoupled at every
        amplifier, and the StrongARM offset sigma is held to 5.5 mV.
-     - ``read.reads_ok`` equal to 2 at ss with the other 15 amplifiers reading the
+     - ``read.reads_ok`` equal to 2 at every corner with the other 15 amplifiers reading the
        opposite value (row ``read_both_values``), and ``sa_offset.offset_mv``
-       sigma at most 5.5 mV (row ``sense_offset_sigma``). Met: both values read at ss, and 80 of 80 reads at all five corners on the sense bench. Offset sigma 2.9 mV at tt (3.0 and 3.1 mV at ss and ff in single runs). The fix also needed 250 fF on GRBL at the amplifier, so that the kickback is equal on both inputs.
+       sigma at most 5.5 mV (row ``sense_offset_sigma``). Met: a 1-read and then a 0-read at every corner (whole CI run of 2026-12-22 20:03), and 80 of 80 reads on the sense bench. Offset sigma 2.9 mV at tt (3.0 and 3.1 mV at ss and ff in single runs). The fix also needed 250 fF on GRBL at the amplifier, so that the kickback is equal on both inputs.
    * - DR6
      - With ASSIST low the calibrated code has lost its tilt and VSS raising,
        so a marginal column fails with no flag.
@@ -78,7 +78,7 @@ showed; figures name their bench and corner and come from the schematic.
      - moderate
      - Budget 330 fF and 1.5 kohm, size the LVT buffer on that load and time
        SAE from it.
-     - Locked row ``read_access``. Met: 2.15 ns at ss and -40 C, 1.38 ns at 105 C, with the lumped 330 fF and 1.5 kohm.
+     - Locked row ``read_access``. Met: 1.17 ns at ss and -40 C, 1.45 ns at 105 C, on a 0-read after a 1-read, with the lumped 330 fF and 1.5 kohm (whole CI run of 2026-12-22 20:03).
    * - DR9
      - Standby leakage at FF, 1.95 V, 105 C is about 2.9 uA, over the 2 uA
        stretch row.
@@ -103,10 +103,7 @@ showed; figures name their bench and corner and come from the schematic.
        ``lrbl.t_lrbl_ns`` (rows ``lrbl_fall_mean`` and ``lrbl_fall_sigma``,
        goal ``lrbl_fall_mean_plus_4p5_sigma``): RWL 50% to LRBL of a 1-cell
        below 300 mV, 30 samples at ss, -40 and 105 C, against the plan's
-       0.8 ns budget before WL_RD. Offset met (see DR5). LRBL met: 0.390 +
-       4.5 x 0.025 = 0.50 ns at -40 C and 0.406 + 4.5 x 0.022 = 0.51 ns at
-       105 C (``signoff sim ... lrbl --corner ss --at temp=-40,105
-       --samples 30``).
+       0.8 ns budget before WL_RD. Offset met (see DR5). LRBL met: mean plus 4.5 sigma is 0.65 ns at ss (whole CI run of 2026-12-22 20:03), and the slack to the control's own WL_RD is covered by R6.
    * - DR12
      - Taking the worse of both write directions, or both rail polarities, per
        sample folds the distribution and understates the 4.5 sigma tail.
@@ -130,7 +127,7 @@ showed; figures name their bench and corner and come from the schematic.
        whole cycle. CODE may change only while no write is under way, and
        needs the settling time given in the datasheet.
      - The control bench's case with FULL changing 0.5 ns after the edge
-       (row ``control_checks``). Met: all 409 checks pass at tt (single run of the control bench on the final netlist). Cutting the output drivers had cost 25 checks on WL_WR, fixed by its buf_16.
+       (row ``control_checks``). Met: all 409 checks pass at every corner (whole CI run of 2026-12-22 20:03). Cutting the output drivers had cost 25 checks on WL_WR, fixed by its buf_16.
 
 Review of the first circuit
 ---------------------------
@@ -156,7 +153,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        cells, a 2 ns print step and a tolerance chosen on WL_WR.
      - Rows ``function_typical`` and ``function_corners`` in every CI run,
        the ``macro_tolerance`` rows, and the profile in doc/cpu_time.rst.
-       @R1@
+       Met: 512 of 512 bits at every corner in the whole CI run of 2026-12-22 20:03, 28 to 34 minutes per run beside the other runs. The 15-minute budget is missed and listed (macro-run-time), and the WL_WR width at trtol=2 is 6.0% off trtol=1 against 5%, listed, with the same 32 bits read.
    * - R2
      - LRBL, precharged through an NMOS, came back only to about 0.7 V at ss,
        so a 0 that followed a 1 in a column read as 1 (272 of 512 bits).
@@ -165,7 +162,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        NMOS on PCHL, floating near VDD less a threshold between reads.
      - Rows ``read_access`` and ``read_both_values`` on a read bench that
        reads a 1 and then a 0 in one column at every corner, with
-       ``read.lrbl_before_zero_v`` printed. @R2@
+       ``read.lrbl_before_zero_v`` printed. Met: both values at every corner, LRBL at 1.47 V before the 0-read at ss, read access 1.17 and 1.45 ns at ss, -40 and 105 C (whole CI run of 2026-12-22 20:03).
    * - R3
      - The minimum-swing search printed 0 mV for a cell that never wrote.
      - serious
@@ -181,14 +178,14 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        with its own bias, and ``offset_mirror_mv`` as a row of its own.
      - Rows ``lwr_offset_sigma`` and ``lwr_offset_mirror_sigma``, and
        tests/test_lwr_offset.py with WL_WR tied low and with the bias
-       swapped. @R4@
+       swapped. Met: 13.1 mV at sf and 12.1 mV at fs (whole CI run of 2026-12-22 20:03). The tests pass.
    * - R5
      - The ASSIST-low write wrote 0 over a 0, so its row could not fail.
      - serious
      - The ASSIST-low write writes 1 over a cell shown to hold 0.
      - Rows ``assist_off_swing`` and ``assist_off_written`` (figures
        ``write_modes.assist_off_*``), and tests/test_write_modes.py, where a
-       control that ignores ASSIST low gives 0.31 V against 1.3 V. @R5@
+       control that ignores ASSIST low gives 0.31 V against 1.3 V. Met: 1.66 V and the cell written at tt (whole CI run of 2026-12-22 20:03). The test passes.
    * - R6
      - WL_RD rose 0.457 ns after RWL at fs, 105 C, before LRBL of a 1-cell
        had fallen at 4.5 sigma.
@@ -196,7 +193,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - The LRBL bench is driven by the control and the decoder, and each
        sample prints the slack from LRBL below 300 mV to WL_RD.
      - Rows ``lrbl_slack_mean_*`` and ``lrbl_slack_sigma_*`` with their
-       goals, 20 samples at each corner and both temperature ends. @R6@
+       goals, 20 samples at each corner and both temperature ends. Met: the slack at mean minus 4.5 sigma is 0.49, 0.25, 0.38, 0.65 and 0.55 ns at tt, ss, ff, sf and fs (whole CI run of 2026-12-22 20:03), after a delay cell was added before WL_RD for ss, -40 C.
    * - R7
      - The first read of the inverse pass expected the word that the last
        checkerboard read had left on Q.
@@ -216,22 +213,22 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - serious
      - Find the source of the spread and change the circuit.
      - Locked rows ``min_swing_*`` and their mirror. Open, listed in
-       signoff/pending. @R9@
+       signoff/pending. Goal 407.1 mV against 300 mV (whole CI run of 2026-12-22 20:03).
    * - R10
      - VG needs 3.6 us to settle after standby, and the line level is 15 to
        26 mV off its tap at ff, sf and fs.
      - serious
      - A wake boost of the loop, and a replica that tracks the data switch.
      - Rows ``swing_wake`` and ``swing_levels``. Open, listed in
-       signoff/pending. @R10@
+       signoff/pending. VG needs 3.63 us at tt, and the line is 26.3 mV off at ff, 1.95 V (whole CI run of 2026-12-22 20:03).
    * - R11
      - The old control took 209 of 566 fJ per bit of a write.
      - moderate
      - The lean control of R1.
-     - The write bench's energy split. @R11@
+     - The write bench's energy split. The control takes 170 of 523 fJ per bit at tt, -40 C (whole CI run of 2026-12-22 20:03), against 209 of 566 fJ before.
    * - R12
      - Standby drew 17.1 uA at ff, 1.95 V, 105 C.
      - moderate
      - A breakdown by block, then the header and raised rails of DR9.
-     - Stretch row ``standby_leakage``. Not changed yet. @R12@
+     - Stretch row ``standby_leakage``. Not changed yet. The standby bench averaged the magnitude of a ringing supply current, and now averages each pin first: 2.21 uA at ff, 1.95 V, 105 C (whole CI run of 2026-12-22 20:03), still over the 2 uA stretch row.
 

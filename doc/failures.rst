@@ -178,9 +178,9 @@ Whole-macro run time (missed, second attempt)
 
 Whole-macro run time (missed, third attempt)
    With the lean control, trtol=2 and a 2 ns print step, the whole-macro run
-   needs about 139 accepted and 43 rejected time points a cycle and 25 to
-   34 minutes of one core (runs at tt, sf and fs beside two to seven other
-   runs), against 15 minutes. The control still has 1,174 of the macro's 5,898
+   needs about 157 to 173 accepted and 52 to 63 rejected time points a cycle
+   and 28 to 34 minutes of one core beside the other runs of the whole CI run
+   of 2026-12-22 20:03, against 15 minutes. The control still has 1,174 of the macro's 5,898
    transistors, because the kit's buf_8, buf_16 and xor2_2 drivers count each
    finger, and its delay cells switch in sequence for about 4 ns after each
    rising clock edge. At the default trtol the run would need about 95 points
@@ -234,6 +234,31 @@ WL_WR short of VDD at ss
    than at trtol=1 (0.561 against 0.532 ns), and -4.4% and +4.1% at trtol=2
    (0.509 and 0.595 against 0.532 and 0.571 ns), so the benches that hold the
    control run at trtol=2.
+
+WL_WR width at trtol=2 (missed, third attempt)
+   In the whole CI run of 2026-12-22 18:07 the ``macro_tolerance`` bench gave
+   WL_WR 4.4% narrower at trtol=2 than at trtol=1. A dlygate4sd1_1 added on
+   the read line (below) changed nothing on the write line, yet in the next
+   whole run the first write's WL_WR came out 0.503 ns at trtol=2 against
+   0.535 ns at trtol=1, 6.0%. The three settings tried on the wider pulse
+   (trtol=2, 3 and 4) all land between 4% and 6%, and the 0.5 ns pulse moves by
+   about 0.03 ns with unrelated netlist changes, so the 5% row is listed as
+   unmet with its best figure. trtol=1 would cost about 1.7 times the run
+   time. Both settings read the same bits in every run.
+
+WL_RD before LRBL at ss, -40 C
+   With the read line of dlygate4sd3_1 cells, the whole CI run of 2026-12-22
+   18:07 gave an LRBL slack of 0.30 ns mean and 0.072 ns sigma at ss, -40 C,
+   so WL_RD could rise before LRBL of a 1-cell had fallen at 4.5 sigma (goal
+   -0.014 ns). Most of the sigma is the mismatch of the control's delay cells.
+   Fix: a dlygate4sd1_1 (read_settle) between read_lrbl and read_sense, which
+   moves WL_RD and SAE together by about 0.15 ns at ss.
+
+Write bench started from a half-set toggle flop
+   After that change the write bench at tt, 105 C saw a WL_WR pulse before the
+   first clock edge, so the write time of the 0 was measured a cycle late
+   (26.1 ns). Cause: the operating point left a toggle flop half way, as in
+   the LRBL bench. Fix: initial conditions start both toggle flops at 0.
 
 Shared energy counted once per column
    The write-modes bench gave a write energy ratio of 85% at code 5. Cause: the
