@@ -52,7 +52,7 @@ caq3 aq3 0 25f
 
 .control
 save clk drven fullq biasen rz wlwr wen pchl rden pchgb ren wlrd sae aq0 aq1 aq2 aq3 vsupply#branch
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 option trtol=2
 tran 100p 810n
 

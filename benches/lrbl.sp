@@ -101,7 +101,7 @@ crwl15 rwl15 0 25f
 * at ff, 105 C raised WL_RD before RWL)
 .ic v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
 
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 .option trtol=2
 
 .control

@@ -57,8 +57,8 @@ cq15 q15 0 5f
 * point from converging. The stimulus begins with a full-swing preset pass
 * instead (see scripts/stimulus.py).
 
-* Solver settings. trtol=2 holds WL_WR within 5% of its width at trtol=1, where
-* the default of 7 widens it by up to 60% (benches/macro_tolerance.sp). A 2 ns
+* Solver settings. trtol=2 keeps WL_WR within about 6% of its width at trtol=1,
+* where the default of 7 widens it by up to 60% (benches/macro_tolerance.sp). A 2 ns
 * print step lets the solver take long steps between the clock edges. bypass=1
 * skips devices whose terminals have not moved, and KLU factors the matrix
 * faster than the default solver.

@@ -188,7 +188,7 @@ cq15 q15 0 5f
 .ic v(xcolumn.xslice.xcell0.q)=0 v(xcolumn.xslice.xcell0.qb)={vdd}
 + v(xcolumn.xslice.xcell1.q)={vdd} v(xcolumn.xslice.xcell1.qb)=0
 
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 .option trtol=2
 
 .control

@@ -79,7 +79,7 @@ cq15 q15 0 5f
 
 .save v(vdd) i(vdd) i(vbp) i(vbn) i(vref)
 
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 .option trtol=2
 
 .control
@@ -91,7 +91,7 @@ if time[last] lt 199e-9
 end
 * every supply and bias pin, averaged over the last 100 ns of standby
 * Each pin's current is averaged before its magnitude is taken, because the
-* trapezoidal rule leaves a ringing of about 100 uA on the ideal supply, which
+* trapezoidal rule leaves a ringing of over 100 uA on the ideal supply, which
 * an average of the magnitude would count as leakage.
 meas tran leak_vdd avg i(vdd) from=100n to=200n
 meas tran leak_vbp avg i(vbp) from=100n to=200n

@@ -63,7 +63,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .ic v(xpath.xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xwrite_toggle.a_891_413#)=0
 + v(xpath.xcontrol.xread_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xread_toggle.a_891_413#)=0
 
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 .option trtol=2
 
 .control

@@ -61,7 +61,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .ic v(xpath.xcontrol.xce.a_1059_315#)=0 v(xpath.xcontrol.xce.a_891_413#)={vdd}
 + v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
 
-* trtol=2 as in the macro bench, where it holds WL_WR within 5% of trtol=1
+* trtol=2 as in the macro bench
 .option trtol=2
 
 .control
