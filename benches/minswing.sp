@@ -1,7 +1,9 @@
 polarbias-sram minswing: lowest global swing that writes the cell with assist
 
 * The swing is set by a bench source on VG, in place of the swing reference's loop, so
-* that the bisection can move it continuously; the figure is the far-end GWBL level.
+* that the bisection can move it continuously. The figure is the far-end GWBL level
+* as WL_WR rises through 50%. scripts/minswing.py runs this deck after the timing
+* deck and puts the control's pulse times in front of it.
 
 .include spice/slice.spice
 
@@ -13,15 +15,23 @@ vbn vbn 0 {-vbias}
 vg vg_source 0 {gate}
 rg vg_source vg 100
 
-* data, driver enable, write mux and word line through sky130_fd_sc_hd buffers
+* data through a buffer; the control's pulses, as timed by the timing deck
+* at this corner and sample, through 100 ohm with their own edges
 vdata data_source 0 {data*vdd}
 xdata data_source 0 0 vdd vdd data_bit sky130_fd_sc_hd__buf_2
-vdrven drven_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
-xdrven drven_source 0 0 vdd vdd drven sky130_fd_sc_hd__buf_4
-vwlwr wlwr_source 0 pwl(0 0 2.2n 0 2.3n {vdd} 2.8n {vdd} 2.9n 0)
-xwlwr wlwr_source 0 0 vdd vdd wlwr sky130_fd_sc_hd__buf_4
-vwwl wwl_source 0 pwl(0 0 3.25n 0 3.35n {vdd} 8n {vdd} 8.1n 0)
-xwwl wwl_source 0 0 vdd vdd wwl0 sky130_fd_sc_hd__buf_4
+vdrven drven_source 0 pwl(0 0 {t_drven - e_drven/2} 0 {t_drven + e_drven/2} {vdd})
+rdrven drven_source drven 100
+cdrven drven 0 178f
+vbiasen biasen_source 0 pwl(0 0 {t_biasen - e_biasen/2} 0 {t_biasen + e_biasen/2} {vdd})
+rbiasen biasen_source biasen 100
+cbiasen biasen 0 122f
+vwlwr wlwr_source 0 pwl(0 0 {t_open - e_open/2} 0 {t_open + e_open/2} {vdd}
++ {t_close - e_close/2} {vdd} {t_close + e_close/2} 0)
+rwlwr wlwr_source wlwr 100
+cwlwr wlwr 0 112f
+vwwl wwl_source 0 pwl(0 0 {t_wwl - e_wwl/2} 0 {t_wwl + e_wwl/2} {vdd})
+rwwl wwl_source wwl0 100
+cwwl wwl0 0 25f
 
 * one column's write path with the lumped global load
 xdriver data_bit drven 0 0 vg gwbl_near gwblb_near vdd 0 write_driver
@@ -31,7 +41,7 @@ cgwblf gwbl 0 165f
 cgwblbn gwblb_near 0 165f
 rgwblb gwblb_near gwblb 1.5k
 cgwblbf gwblb 0 165f
-xbias data_bit drven vssl vssr vbp vbn vdd 0 bias_switch
+xbias data_bit biasen vssl vssr vbp vbn vdd 0 bias_switch
 xslice gwbl gwblb vdd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wlwr 0 vdd 0 vssl vssr vdd 0 slice
@@ -41,8 +51,12 @@ xslice gwbl gwblb vdd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xslice.lwbl)={(1-data)*vdd} v(xslice.lwblb)={data*vdd}
 + v(gwbl)=0 v(gwblb)=0 v(gwbl_near)=0 v(gwblb_near)=0
 
+vstop stop 0 {t_stop}
+rstop stop 0 1k
+
 .control
-save v(vdd) v(gwbl) v(gwblb) v(xslice.xcell0.q)
+save v(vdd) v(wlwr) v(gwbl) v(gwblb) v(xslice.xcell0.q)
+let t_end = @vstop[dc]
 
 * results are kept in the const plot, because each tran opens a plot of its own
 let found = vector(2)
@@ -50,10 +64,11 @@ let direction = 0
 while direction < 2
   let data_value = 1 - direction
   alterparam data = $&data_value
+  reset
 
-  * Step 0 runs VG = 0, which leaves the lines at VSS and must not write the
-  * cell, and step 1 runs VG = VDD, the most the followers can give, which
-  * must write it. Ten bisection steps follow, 1.9 mV at 1.95 V.
+  * Step 0 runs VG = 0, which leaves the lines at their idle level, and step 1
+  * runs VG = VDD, the most the followers can give, which must write the cell.
+  * Ten bisection steps follow, 1.9 mV at 1.95 V.
   let low = 0
   let high = 0
   let swing = 0
@@ -66,23 +81,23 @@ while direction < 2
     if step eq 1
       let middle = high
     end
-    alterparam gate = $&middle
-    reset
-    tran 50p 9n
+    alter vg dc = $&middle
+    tran 50p $&t_end
 
     * read the run, then leave its plot
     let last = length(time) - 1
     let stop = time[last]
     let supply = v(vdd)[last]
+    let half = supply / 2
     let q = v(xslice.xcell0.q)[last]
-    let written = q gt supply / 2
+    let written = q gt half
     if data_value eq 0
-      let written = q lt supply / 2
+      let written = q lt half
     end
     let level_one = -1
     let level_zero = -1
-    meas tran level_one find v(gwbl) at=2.2n
-    meas tran level_zero find v(gwblb) at=2.2n
+    meas tran level_one find v(gwbl) when v(wlwr)=$&half rise=1
+    meas tran level_zero find v(gwblb) when v(wlwr)=$&half rise=1
     let level = level_one
     if data_value eq 0
       let level = level_zero
@@ -95,20 +110,24 @@ while direction < 2
     destroy all
 
     * void the run on a short transient or a missing level
-    if $stop < 8.9e-9
+    if $stop < t_end * 0.999
       echo "minswing: transient stopped at $stop s"
       quit 1
     end
     if $level < -0.5
-      echo "minswing: no line level at 2.2 ns"
+      echo "minswing: no line level at WL_WR"
       quit 1
     end
 
     * check the ends, then bisect
+    * With the rails tilted by the data, the receiver can write the cell with
+    * the lines at their idle level. The swing is then no more than that level,
+    * which is taken as the figure.
     if step eq 0
       if $written
-        echo "minswing: data $&data_value is written at VG = 0, with no swing"
-        quit 1
+        echo "minswing: data $&data_value is written at VG = 0, at the idle line level"
+        let swing = $level
+        let step = 12
       end
       let high = $supply
     end
@@ -120,11 +139,13 @@ while direction < 2
       let swing = $level
     end
     if step gt 1
-      if $written
-        let high = middle
-        let swing = $level
-      else
-        let low = middle
+      if step lt 12
+        if $written
+          let high = middle
+          let swing = $level
+        else
+          let low = middle
+        end
       end
     end
     let step = step + 1

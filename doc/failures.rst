@@ -16,6 +16,25 @@ Global lines high at the first write
    the macro is in the wake window, whose full-swing writes end with the return
    to VSS.
 
+Receiver too slow for the word line at slow NMOS
+   Driven by the control's own pulses, the minimum swing at fs, 1.45 V, -40 C
+   rose from 162 to about 230 mV with no mismatch. WL_WR was 0.88 ns wide and
+   WWL rose 0.60 ns after it fell, but with PMOS of W 0.6 and L 0.5 the
+   receiver needed 1.5 to 3 ns to bring LWBL to VDD. The cell, connected
+   earlier, pulled LWBL back down through its pass gate and kept its old
+   data even where the receiver had decided right, so the swing fought the
+   cell rather than the receiver's offset (the 41 to 57 mV sigma). The long
+   PMOS had been chosen to hold the crowbar against the write mux. Fix: a PMOS
+   header gated by WL_WR takes the crowbar away, and the pair became W 2 and
+   L 0.3. Runs of 12 samples (signoff sim minswing, 2026-12-22) gave mean plus
+   4.5 sigma of 122 mV at fs, -40 C and 51 mV at sf, -40 C for a write of 1.
+
+Short receiver PMOS and the offset row
+   A first header version with the pair at W 1 and L 0.15 met the minimum
+   swing (37 mV mean, 14.5 mV sigma at fs, -40 C), but its offset sigma at sf
+   was 20.6 mV against 20 mV (signoff sim lwr_offset, 12 samples). Fix: W 2 and
+   L 0.3, four times the gate area, gave 9.9 mV at sf and 9.7 mV at fs.
+
 Swing reference
 ---------------
 
@@ -329,6 +348,27 @@ LRBL slack goal across corners
    condition, so one goal over all corners paired the 0.36 ns mean slack of ff
    with the 0.09 ns sigma of sf and failed, although every corner met it on
    its own. Fix: each corner has its own pair of slack rows and its own goal.
+
+Minimum swing under a fixed pulse
+   The minswing bench drove its own 0.5 ns WL_WR and a WWL 0.35 ns after it,
+   and took the level 1.7 ns after DRVEN, so it did not see the control's
+   timing at the slow corners (WL_WR 0.88 ns wide, 2.5 ns after DRVEN at fs,
+   -40 C). Fix: scripts/minswing.py first runs benches/minswing_timing.sp, with
+   the control, decoder and one column, then runs the search with those pulse
+   times and edges. The level is taken as WL_WR rises through 50%.
+
+Search start before the first edge
+   At sf, -40 C one sample had a BIASEN edge of 1.4 ns, and the search deck,
+   which started DRVEN at 0.5 ns, would have put BIASEN's ramp before time 0.
+   The script stopped on it. Fix: the script starts the earliest ramp, of
+   whichever pulse, at 0.5 ns.
+
+Cell written with no swing
+   With the header, the receiver at sf resolves from the rail tilt alone, so
+   VG = 0 wrote the cell and the search stopped as if the bench were broken.
+   Fix: the idle line level (about 20 mV) is then taken as the minimum swing,
+   since no lower swing exists. A search whose top, VG = VDD, does not write
+   still fails.
 
 Measurement scripts
 -------------------

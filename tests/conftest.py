@@ -19,7 +19,8 @@ class BenchRun:
         self.folder = folder
         self.returncode = done.returncode
         self.output = done.stdout + done.stderr
-        logs = sorted(glob.glob(os.path.join(folder, "build", "signoff", "**", "run.log"), recursive=True))
+        # a deck bench logs to run.log, a command bench to command.log and its own decks' logs
+        logs = sorted(glob.glob(os.path.join(folder, "build", "signoff", "**", "*.log"), recursive=True))
         self.log = "".join(open(path, errors="replace").read() for path in logs)
 
     def figure(self, name):

@@ -8,8 +8,9 @@ def test_unpatched_copy_prints_both_swings(signoff_sim, capsys):
     zero = run.figure("vmin_mirror_mv")
     with capsys.disabled():
         print(f"\n  vmin_mv = {one}, vmin_mirror_mv = {zero}", flush=True)
-    assert 50 < one < 400
-    assert 50 < zero < 400
+    # both lie between the idle line level and the top tap
+    assert 5 < one < 450
+    assert 5 < zero < 450
 
 
 def test_word_line_tied_low_fails_without_a_swing(signoff_sim):

@@ -20,15 +20,21 @@ C {iopin.sym} -580 -330 0 0 {name=p12 lab=VSSR}
 C {iopin.sym} -580 -300 0 0 {name=p13 lab=VSSRD}
 C {iopin.sym} -580 -270 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -580 -240 0 0 {name=p15 lab=VSS}
-T {NS-LWR} 0 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MUPL W=0.6 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=VDD}
+T {NS-LWR} 0 -840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MHDR W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -790 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} -20 -760 0 0 {name=l91 lab=WLWR}
+C {lab_pin.sym} 20 -730 0 1 {name=l92 lab=VDDL}
+C {lab_pin.sym} 20 -760 0 1 {name=l93 lab=VDD}
+T {off while WL_WR is high, so the local lines take the global levels with no crowbar; WL_WR falling starts the regeneration} 60 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MUPL W=2 L=0.3 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=LWBLB}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=LWBL}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
-T {long channel keeps the crowbar during WL_WR near 20 uA and improves matching} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MUPR W=0.6 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -480 0 1 {name=l5 lab=VDD}
+T {pulls LWBL to VDD before WWL at fs, -40 C and holds it against the written cell; L of 0.3 keeps the offset sigma near 10 mV} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MUPR W=2 L=0.3 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 1 {name=l5 lab=VDDL}
 C {lab_pin.sym} -20 -450 0 0 {name=l6 lab=LWBL}
 C {lab_pin.sym} 20 -420 0 1 {name=l7 lab=LWBLB}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=VDD}
@@ -51,7 +57,7 @@ C {lab_pin.sym} 620 -630 0 1 {name=l17 lab=GWBL}
 C {lab_pin.sym} 580 -600 0 0 {name=l18 lab=WLWR}
 C {lab_pin.sym} 620 -570 0 1 {name=l19 lab=LWBL}
 C {lab_pin.sym} 620 -600 0 1 {name=l20 lab=VSS}
-T {overrides the receiver PMOS in a 0.6 ns pulse; low swing needs no PMOS} 660 -620 0 0 0.2 0.2 {}
+T {moves the low swing in WL_WR while the header is off; low swing needs no PMOS} 660 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -450 0 0 {name=MMXR W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l21 lab=GWBLB}
 C {lab_pin.sym} 580 -450 0 0 {name=l22 lab=WLWR}

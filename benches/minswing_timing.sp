@@ -1,0 +1,168 @@
+polarbias-sram minswing timing: the control's write pulses at this corner
+
+.include spice/slice.spice
+.include spice/row_decoder.spice
+.include spice/control.spice
+.include benches/write_path.spice
+
+* supplies and bias pins
+vdd vdd 0 {vdd}
+vbp vbp 0 {vbias}
+vbn vbn 0 {-vbias}
+vg vg_source 0 {vdd}
+rg vg_source vg 100
+
+* a write of 1 into row 0 at the rising edge at 1 ns
+vclk clk_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rclk clk_source clk 100
+vce ce 0 {vdd}
+vwe we 0 {vdd}
+vfull full 0 0
+vassist assist 0 {vdd}
+va0 a0 0 0
+va1 a1 0 0
+va2 a2 0 0
+va3 a3 0 0
+vd d_source 0 {vdd}
+rd d_source d 100
+
+xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq biasen rz
++ wlwr wlrd pchl rden pchgb sae vdd 0 control
+xdecoder aq0 aq1 aq2 aq3 wen ren wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 row_decoder
+
+* column 0: data flop, driver, global lines, bias switch and slice
+xline clk d drven fullq rz vg gwbl gwblb dq vdd vdd driver_line
+xbias dq biasen vssl vssr vbp vbn vdd 0 bias_switch
+xslice gwbl gwblb vdd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wlwr wlrd pchl rden vssl vssr vdd 0 slice
+
+* the other 15 columns on the control's lines and the word lines
+cwlwr wlwr 0 112f
+cdrven drven 0 178f
+cfullq fullq 0 112f
+crz rz 0 112f
+cbiasen biasen 0 122f
+cpchl pchl 0 94f
+crden rden 0 178f
+cwlrd wlrd 0 178f
+cpchgb pchgb 0 112f
+csae sae 0 206f
+cwwl0 wwl0 0 25f
+crwl0 rwl0 0 25f
+cwwl1 wwl1 0 25f
+crwl1 rwl1 0 25f
+cwwl2 wwl2 0 25f
+crwl2 rwl2 0 25f
+cwwl3 wwl3 0 25f
+crwl3 rwl3 0 25f
+cwwl4 wwl4 0 25f
+crwl4 rwl4 0 25f
+cwwl5 wwl5 0 25f
+crwl5 rwl5 0 25f
+cwwl6 wwl6 0 25f
+crwl6 rwl6 0 25f
+cwwl7 wwl7 0 25f
+crwl7 rwl7 0 25f
+cwwl8 wwl8 0 25f
+crwl8 rwl8 0 25f
+cwwl9 wwl9 0 25f
+crwl9 rwl9 0 25f
+cwwl10 wwl10 0 25f
+crwl10 rwl10 0 25f
+cwwl11 wwl11 0 25f
+crwl11 rwl11 0 25f
+cwwl12 wwl12 0 25f
+crwl12 rwl12 0 25f
+cwwl13 wwl13 0 25f
+crwl13 rwl13 0 25f
+cwwl14 wwl14 0 25f
+crwl14 rwl14 0 25f
+cwwl15 wwl15 0 25f
+crwl15 rwl15 0 25f
+
+* cell and receiver start on 0, global lines at VSS
+.ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={vdd}
++ v(xslice.lwbl)=0 v(xslice.lwblb)={vdd}
++ v(gwbl)=0 v(gwblb)=0
+
+* start awake, with both toggle flops at 0
+.ic v(xcontrol.xce.a_1059_315#)=0 v(xcontrol.xce.a_891_413#)={vdd}
++ v(xcontrol.xdone.a_1059_315#)=0 v(xcontrol.xdone.a_891_413#)={vdd}
+.ic v(xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xcontrol.xwrite_toggle.a_891_413#)=0
++ v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
+
+* trtol=2 as in the macro bench
+.option trtol=2
+
+.control
+save v(vdd) v(clk) v(drven) v(biasen) v(wlwr) v(wwl0) v(xslice.xcell0.q) v(xslice.xcell0.qb)
+tran 50p 14n
+rusage time
+
+* 50% points after the clock edge and 10 to 90% edges; a failed
+* measure keeps its old value, so each starts at -1
+let high = v(vdd)[0]
+let half = high / 2
+let low10 = high / 10
+let high90 = high * 9 / 10
+let t_clock = -1
+let t_drven = -1
+let t_biasen = -1
+let t_open = -1
+let t_close = -1
+let t_wwl = -1
+let t_flip = -1
+meas tran t_clock when v(clk)=$&half rise=1
+meas tran t_drven when v(drven)=$&half rise=1
+meas tran t_biasen when v(biasen)=$&half rise=1
+meas tran t_open when v(wlwr)=$&half rise=1
+meas tran t_close when v(wlwr)=$&half fall=1
+meas tran t_wwl when v(wwl0)=$&half rise=1
+meas tran t_flip when v(xslice.xcell0.q)=v(xslice.xcell0.qb) cross=1
+let edges = vector(8)
+let edges = edges - 1
+meas tran rise_drven trig v(drven) val=$&low10 rise=1 targ v(drven) val=$&high90 rise=1
+let edges[0] = rise_drven
+meas tran rise_biasen trig v(biasen) val=$&low10 rise=1 targ v(biasen) val=$&high90 rise=1
+let edges[1] = rise_biasen
+meas tran rise_wlwr trig v(wlwr) val=$&low10 rise=1 targ v(wlwr) val=$&high90 rise=1
+let edges[2] = rise_wlwr
+meas tran fall_wlwr trig v(wlwr) val=$&high90 fall=1 targ v(wlwr) val=$&low10 fall=1
+let edges[3] = fall_wlwr
+meas tran rise_wwl trig v(wwl0) val=$&low10 rise=1 targ v(wwl0) val=$&high90 rise=1
+let edges[4] = rise_wwl
+if t_clock lt 0 or t_drven lt 0 or t_biasen lt 0 or t_open lt 0 or t_close lt 0 or t_wwl lt 0 or t_flip lt 0
+  echo "minswing timing: a pulse edge or the cell flip is missing"
+  quit 1
+end
+if vecmin(edges[0,4]) le 0
+  echo "minswing timing: an edge time is missing"
+  quit 1
+end
+
+* times from the clock edge, in ns
+let drven_ns = (t_drven - t_clock) * 1e9
+let biasen_ns = (t_biasen - t_clock) * 1e9
+let open_ns = (t_open - t_clock) * 1e9
+let close_ns = (t_close - t_clock) * 1e9
+let wwl_ns = (t_wwl - t_clock) * 1e9
+let edge_drven_ns = edges[0] * 1e9
+let edge_biasen_ns = edges[1] * 1e9
+let edge_open_ns = edges[2] * 1e9
+let edge_close_ns = edges[3] * 1e9
+let edge_wwl_ns = edges[4] * 1e9
+echo "drven_ns = $&drven_ns"
+echo "biasen_ns = $&biasen_ns"
+echo "open_ns = $&open_ns"
+echo "close_ns = $&close_ns"
+echo "wwl_ns = $&wwl_ns"
+echo "edge_drven_ns = $&edge_drven_ns"
+echo "edge_biasen_ns = $&edge_biasen_ns"
+echo "edge_open_ns = $&edge_open_ns"
+echo "edge_close_ns = $&edge_close_ns"
+echo "edge_wwl_ns = $&edge_wwl_ns"
+quit 0
+.endc
+.end
