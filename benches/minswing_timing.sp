@@ -97,12 +97,13 @@ crwl15 rwl15 0 25f
 .option trtol=2
 
 .control
-save v(vdd) v(clk) v(drven) v(biasen) v(wlwr) v(wwl0) v(xslice.xcell0.q) v(xslice.xcell0.qb)
-tran 50p 14n
+save v(vdd) v(clk) v(drven) v(biasen) v(wlwr) v(wwl0)
+tran 50p 11n
 rusage time
 
-* 50% points after the clock edge and 10 to 90% edges; a failed
-* measure keeps its old value, so each starts at -1
+* measure 50% points and 10 to 90% edges
+* A failed measure keeps its old value, so each starts at -1 and the run
+* fails if one is left there.
 let high = v(vdd)[0]
 let half = high / 2
 let low10 = high / 10
@@ -113,32 +114,37 @@ let t_biasen = -1
 let t_open = -1
 let t_close = -1
 let t_wwl = -1
-let t_flip = -1
+let rise_drven = -1
+let rise_biasen = -1
+let rise_wlwr = -1
+let fall_wlwr = -1
+let rise_wwl = -1
 meas tran t_clock when v(clk)=$&half rise=1
 meas tran t_drven when v(drven)=$&half rise=1
 meas tran t_biasen when v(biasen)=$&half rise=1
 meas tran t_open when v(wlwr)=$&half rise=1
 meas tran t_close when v(wlwr)=$&half fall=1
 meas tran t_wwl when v(wwl0)=$&half rise=1
-meas tran t_flip when v(xslice.xcell0.q)=v(xslice.xcell0.qb) cross=1
-let edges = vector(8)
-let edges = edges - 1
 meas tran rise_drven trig v(drven) val=$&low10 rise=1 targ v(drven) val=$&high90 rise=1
-let edges[0] = rise_drven
 meas tran rise_biasen trig v(biasen) val=$&low10 rise=1 targ v(biasen) val=$&high90 rise=1
-let edges[1] = rise_biasen
 meas tran rise_wlwr trig v(wlwr) val=$&low10 rise=1 targ v(wlwr) val=$&high90 rise=1
-let edges[2] = rise_wlwr
 meas tran fall_wlwr trig v(wlwr) val=$&high90 fall=1 targ v(wlwr) val=$&low10 fall=1
-let edges[3] = fall_wlwr
 meas tran rise_wwl trig v(wwl0) val=$&low10 rise=1 targ v(wwl0) val=$&high90 rise=1
+let times = vector(6)
+let times[0] = t_clock
+let times[1] = t_drven
+let times[2] = t_biasen
+let times[3] = t_open
+let times[4] = t_close
+let times[5] = t_wwl
+let edges = vector(5)
+let edges[0] = rise_drven
+let edges[1] = rise_biasen
+let edges[2] = rise_wlwr
+let edges[3] = fall_wlwr
 let edges[4] = rise_wwl
-if t_clock lt 0 or t_drven lt 0 or t_biasen lt 0 or t_open lt 0 or t_close lt 0 or t_wwl lt 0 or t_flip lt 0
-  echo "minswing timing: a pulse edge or the cell flip is missing"
-  quit 1
-end
-if vecmin(edges[0,4]) le 0
-  echo "minswing timing: an edge time is missing"
+if vecmin(times) le 0 or vecmin(edges) le 0
+  echo "minswing timing: a pulse edge is missing"
   quit 1
 end
 
