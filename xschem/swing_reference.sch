@@ -57,13 +57,13 @@ C {lab_pin.sym} -20 -780 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 20 -750 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 -780 0 1 {name=l26 lab=VDD}
 T {tail, four reference units} 80 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -660 0 0 {name=MP1 W=16 L=2 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -660 0 0 {name=MP1 W=16 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -690 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} -20 -660 0 0 {name=l28 lab=VBPF}
 C {lab_pin.sym} 20 -630 0 1 {name=l29 lab=NA}
 C {lab_pin.sym} 20 -660 0 1 {name=l30 lab=VDD}
-T {PMOS input for the 100 mV common mode, wide for weak inversion} 80 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -540 0 0 {name=MP2 W=16 L=2 nf=4 model=pfet_01v8 spiceprefix=X}
+T {PMOS input for the 100 mV common mode, wide for weak inversion, short so that T2 carries little gate charge and its pole stays above the boosted crossover} 80 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -540 0 0 {name=MP2 W=16 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} -20 -540 0 0 {name=l32 lab=T2}
 C {lab_pin.sym} 20 -510 0 1 {name=l33 lab=NB}
@@ -87,19 +87,19 @@ C {lab_pin.sym} -20 -180 0 0 {name=l44 lab=NB}
 C {lab_pin.sym} 20 -150 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 20 -180 0 1 {name=l46 lab=VSS}
 T {copies the MP2 current to the PMOS mirror} 80 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPC W=8 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPC W=4 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l48 lab=PC}
 C {lab_pin.sym} 20 -30 0 1 {name=l49 lab=PC}
 C {lab_pin.sym} 20 -60 0 1 {name=l50 lab=VDD}
-T {long for output resistance, LVT for VG headroom at 1.45 V} 80 -80 0 0 0.2 0.2 {}
+T {LVT for VG headroom at 1.45 V. L of 4 um keeps the gain, and the small gate keeps the PC pole above the boosted crossover} 80 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MPOFC W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} -20 60 0 0 {name=l52 lab=CE}
 C {lab_pin.sym} 20 90 0 1 {name=l53 lab=PC}
 C {lab_pin.sym} 20 60 0 1 {name=l54 lab=VDD}
 T {holds MPO off in standby} 80 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=MPO W=8 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=MPO W=4 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l56 lab=PC}
 C {lab_pin.sym} 20 210 0 1 {name=l57 lab=VG}
@@ -398,3 +398,58 @@ C {lab_pin.sym} 2680 920 0 0 {name=l253 lab=SELB7}
 C {lab_pin.sym} 2720 950 0 1 {name=l254 lab=VR}
 C {lab_pin.sym} 2720 920 0 1 {name=l255 lab=VDD}
 T {as MTP0} 2780 900 0 0 0.2 0.2 {}
+T {wake boost} 3380 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -780 0 0 {name=MPWK W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -810 0 1 {name=l_MPWK_t lab=VDD}
+C {lab_pin.sym} 3380 -780 0 0 {name=l_MPWK_g lab=CE}
+C {lab_pin.sym} 3420 -750 0 1 {name=l_MPWK_b lab=WK}
+C {lab_pin.sym} 3420 -780 0 1 {name=l_MPWK_k lab=VDD}
+T {charges the timer in standby} 3480 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 -660 0 0 {name=CWK W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3420 -690 0 1 {name=l_CWK_t lab=WK}
+C {lab_pin.sym} 3420 -630 0 1 {name=l_CWK_b lab=VSS}
+T {0.4 pF, with RWK a 550 ns time constant} 3500 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3420 -540 0 0 {name=RWK W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3420 -570 0 1 {name=l_RWK_t lab=WK}
+C {lab_pin.sym} 3420 -510 0 1 {name=l_RWK_b lab=WKR}
+C {lab_pin.sym} 3400 -540 0 0 {name=l_RWK_k lab=VSS}
+T {1.4 Mohm, long enough that the boost still runs at 1.45 V with a high threshold} 3500 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -420 0 0 {name=MNWK W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -450 0 1 {name=l_MNWK_t lab=WKR}
+C {lab_pin.sym} 3380 -420 0 0 {name=l_MNWK_g lab=CE}
+C {lab_pin.sym} 3420 -390 0 1 {name=l_MNWK_b lab=VSS}
+C {lab_pin.sym} 3420 -420 0 1 {name=l_MNWK_k lab=VSS}
+T {starts the timer when CE rises, and cuts its current in standby} 3480 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3420 -300 0 0 {name=RBST W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3420 -330 0 1 {name=l_RBST_t lab=PB}
+C {lab_pin.sym} 3420 -270 0 1 {name=l_RBST_b lab=RBSTN}
+C {lab_pin.sym} 3400 -300 0 0 {name=l_RBST_k lab=VSS}
+T {46 kohm beside RB, about 20 times the bias while WK is high} 3500 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -180 0 0 {name=MNBST W=1 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -210 0 1 {name=l_MNBST_t lab=RBSTN}
+C {lab_pin.sym} 3380 -180 0 0 {name=l_MNBST_g lab=WK}
+C {lab_pin.sym} 3420 -150 0 1 {name=l_MNBST_b lab=RBN}
+C {lab_pin.sym} 3420 -180 0 1 {name=l_MNBST_k lab=VSS}
+T {W/L of 0.5, so that the boost fades with WK over about 200 ns instead of switching off} 3480 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -60 0 0 {name=MNRF W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 -90 0 1 {name=l_MNRF_t lab=VBP}
+C {lab_pin.sym} 3380 -60 0 0 {name=l_MNRF_g lab=WK}
+C {lab_pin.sym} 3420 -30 0 1 {name=l_MNRF_b lab=VBPF}
+C {lab_pin.sym} 3420 -60 0 1 {name=l_MNRF_k lab=VSS}
+T {shorts RF while the bias moves. LVT, so it stays on until the boost has faded} 3480 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 60 0 0 {name=CNA W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3420 30 0 1 {name=l_CNA_t lab=NA}
+C {lab_pin.sym} 3420 90 0 1 {name=l_CNA_b lab=VSS}
+T {0.2 pF on NA, so that the NA path lags like the NB and PC path and a fading boost pushes little net current into VG} 3500 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 180 0 0 {name=MPS W=1 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 150 0 1 {name=l_MPS_t lab=VDD}
+C {lab_pin.sym} 3380 180 0 0 {name=l_MPS_g lab=PC}
+C {lab_pin.sym} 3420 210 0 1 {name=l_MPS_b lab=WK}
+C {lab_pin.sym} 3420 180 0 1 {name=l_MPS_k lab=VDD}
+T {W/L of MPO, charges WK while the loop pulls VG up, which also starts the boost on a supply ramp with CE high} 3480 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 300 0 0 {name=MNS W=3 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3420 270 0 1 {name=l_MNS_t lab=WK}
+C {lab_pin.sym} 3380 300 0 0 {name=l_MNS_g lab=NA}
+C {lab_pin.sym} 3420 330 0 1 {name=l_MNS_b lab=VSS}
+C {lab_pin.sym} 3420 300 0 1 {name=l_MNS_k lab=VSS}
+T {1.5 times the W/L of MNO, so that at balance the sink wins and WK falls} 3480 280 0 0 0.2 0.2 {}
