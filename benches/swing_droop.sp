@@ -1,192 +1,120 @@
-swing reference droop, back-to-back writes
+swing reference droop, back-to-back writes at the receiver
+
+.include spice/slice.spice
+.include spice/row_decoder.spice
+.include spice/control.spice
+.include benches/write_path.spice
 
 * supplies
 vdd vdd 0 {vdd}
-vref vdds 0 {vdd}
-vbp vbp 0 {vbias}
+vdd_driver vdd_driver 0 {vdd}
+vdd_array vdd_array 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_control vdd_control 0 {vdd}
+vdd_reference vdd_reference 0 {vdd}
+vbp vbp_source 0 {vbias}
+rbp vbp_source vbp 20
+cbp vbp 0 20p
+vbn vbn_source 0 {-vbias}
+rbn vbn_source vbn 20
+cbn vbn 0 20p
 
-* enable and code 7 through buffers
-vce ces 0 {vdd}
-vcode codes 0 {vdd}
-xbce ces 0 0 vdd vdd ce sky130_fd_sc_hd__buf_1
-xbc2 codes 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
-xbc1 codes 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
-xbc0 codes 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
+* pins
+.param code=7
+vcode2 code2_source 0 {floor(code/4)*vdd}
+vcode1 code1_source 0 {(floor(code/2) - 2*floor(code/4))*vdd}
+vcode0 code0_source 0 {(code - 2*floor(code/2))*vdd}
+rcode2 code2_source code2 100
+rcode1 code1_source code1 100
+rcode0 code0_source code0 100
+vclk clk_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 12.4n 25n)
+rclk clk_source clk 100
+vce ce_source 0 {vdd}
+rce ce_source ce 100
+vwe we_source 0 {vdd}
+rwe we_source we 100
+va0 a0 0 0
+va1 a1 0 0
+va2 a2 0 0
+va3 a3 0 0
+vassist assist_source 0 {vdd}
+rassist assist_source assist 100
+vfull full_source 0 0
+rfull full_source full 100
 
-* a write of 0, then 16 writes flipping the data, 25 ns cycle
-vdrv drvs 0 pulse(0 {vdd} 5n 0.1n 0.1n 11.9n 25n)
-vd ds 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
-xbdrv drvs 0 0 vdd vdd drven sky130_fd_sc_hd__buf_4
-xbd ds 0 0 vdd vdd dq sky130_fd_sc_hd__buf_4
+* write 1, then 7 writes that flip the data, one a cycle
+vd d_source 0 pulse({vdd} 0 20n 0.1n 0.1n 24.9n 50n)
+rd d_source d 100
 
-xdut ce c2 c1 c0 vbp vg vdds 0 swing_reference
+xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
++ vdd_driver vdd_array vdd_bias vdd_control vdd_reference write_path
 
-* 16 columns with their line loads
-xdrv0 dq drven 0 0 vg gn0 gnb0 vdd 0 write_driver
-cn0 gn0 0 15f
-cnb0 gnb0 0 15f
-rw0 gn0 gf0 1.5k
-rwb0 gnb0 gfb0 1.5k
-cf0 gf0 0 330f
-cfb0 gfb0 0 330f
-xdrv1 dq drven 0 0 vg gn1 gnb1 vdd 0 write_driver
-cn1 gn1 0 15f
-cnb1 gnb1 0 15f
-rw1 gn1 gf1 1.5k
-rwb1 gnb1 gfb1 1.5k
-cf1 gf1 0 330f
-cfb1 gfb1 0 330f
-xdrv2 dq drven 0 0 vg gn2 gnb2 vdd 0 write_driver
-cn2 gn2 0 15f
-cnb2 gnb2 0 15f
-rw2 gn2 gf2 1.5k
-rwb2 gnb2 gfb2 1.5k
-cf2 gf2 0 330f
-cfb2 gfb2 0 330f
-xdrv3 dq drven 0 0 vg gn3 gnb3 vdd 0 write_driver
-cn3 gn3 0 15f
-cnb3 gnb3 0 15f
-rw3 gn3 gf3 1.5k
-rwb3 gnb3 gfb3 1.5k
-cf3 gf3 0 330f
-cfb3 gfb3 0 330f
-xdrv4 dq drven 0 0 vg gn4 gnb4 vdd 0 write_driver
-cn4 gn4 0 15f
-cnb4 gnb4 0 15f
-rw4 gn4 gf4 1.5k
-rwb4 gnb4 gfb4 1.5k
-cf4 gf4 0 330f
-cfb4 gfb4 0 330f
-xdrv5 dq drven 0 0 vg gn5 gnb5 vdd 0 write_driver
-cn5 gn5 0 15f
-cnb5 gnb5 0 15f
-rw5 gn5 gf5 1.5k
-rwb5 gnb5 gfb5 1.5k
-cf5 gf5 0 330f
-cfb5 gfb5 0 330f
-xdrv6 dq drven 0 0 vg gn6 gnb6 vdd 0 write_driver
-cn6 gn6 0 15f
-cnb6 gnb6 0 15f
-rw6 gn6 gf6 1.5k
-rwb6 gnb6 gfb6 1.5k
-cf6 gf6 0 330f
-cfb6 gfb6 0 330f
-xdrv7 dq drven 0 0 vg gn7 gnb7 vdd 0 write_driver
-cn7 gn7 0 15f
-cnb7 gnb7 0 15f
-rw7 gn7 gf7 1.5k
-rwb7 gnb7 gfb7 1.5k
-cf7 gf7 0 330f
-cfb7 gfb7 0 330f
-xdrv8 dq drven 0 0 vg gn8 gnb8 vdd 0 write_driver
-cn8 gn8 0 15f
-cnb8 gnb8 0 15f
-rw8 gn8 gf8 1.5k
-rwb8 gnb8 gfb8 1.5k
-cf8 gf8 0 330f
-cfb8 gfb8 0 330f
-xdrv9 dq drven 0 0 vg gn9 gnb9 vdd 0 write_driver
-cn9 gn9 0 15f
-cnb9 gnb9 0 15f
-rw9 gn9 gf9 1.5k
-rwb9 gnb9 gfb9 1.5k
-cf9 gf9 0 330f
-cfb9 gfb9 0 330f
-xdrv10 dq drven 0 0 vg gn10 gnb10 vdd 0 write_driver
-cn10 gn10 0 15f
-cnb10 gnb10 0 15f
-rw10 gn10 gf10 1.5k
-rwb10 gnb10 gfb10 1.5k
-cf10 gf10 0 330f
-cfb10 gfb10 0 330f
-xdrv11 dq drven 0 0 vg gn11 gnb11 vdd 0 write_driver
-cn11 gn11 0 15f
-cnb11 gnb11 0 15f
-rw11 gn11 gf11 1.5k
-rwb11 gnb11 gfb11 1.5k
-cf11 gf11 0 330f
-cfb11 gfb11 0 330f
-xdrv12 dq drven 0 0 vg gn12 gnb12 vdd 0 write_driver
-cn12 gn12 0 15f
-cnb12 gnb12 0 15f
-rw12 gn12 gf12 1.5k
-rwb12 gnb12 gfb12 1.5k
-cf12 gf12 0 330f
-cfb12 gfb12 0 330f
-xdrv13 dq drven 0 0 vg gn13 gnb13 vdd 0 write_driver
-cn13 gn13 0 15f
-cnb13 gnb13 0 15f
-rw13 gn13 gf13 1.5k
-rwb13 gnb13 gfb13 1.5k
-cf13 gf13 0 330f
-cfb13 gfb13 0 330f
-xdrv14 dq drven 0 0 vg gn14 gnb14 vdd 0 write_driver
-cn14 gn14 0 15f
-cnb14 gnb14 0 15f
-rw14 gn14 gf14 1.5k
-rwb14 gnb14 gfb14 1.5k
-cf14 gf14 0 330f
-cfb14 gfb14 0 330f
-xdrv15 dq drven 0 0 vg gn15 gnb15 vdd 0 write_driver
-cn15 gn15 0 15f
-cnb15 gnb15 0 15f
-rw15 gn15 gf15 1.5k
-rwb15 gnb15 gfb15 1.5k
-cf15 gf15 0 330f
-cfb15 gfb15 0 330f
-
-* every line starts discharged
+* start with the cell at 0, awake, both toggle flops at 0 and every line at VSS
+.ic v(xpath.xslice.xcell0.q)=0 v(xpath.xslice.xcell0.qb)={vdd}
++ v(xpath.xslice.lwbl)=0 v(xpath.xslice.lwblb)={vdd}
+.ic v(xpath.xcontrol.xce.a_1059_315#)=0 v(xpath.xcontrol.xce.a_891_413#)={vdd}
++ v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
+.ic v(xpath.xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xwrite_toggle.a_891_413#)=0
++ v(xpath.xcontrol.xread_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xread_toggle.a_891_413#)=0
 .ic
-+ v(gn0)=0 v(gnb0)=0 v(gf0)=0 v(gfb0)=0
-+ v(gn1)=0 v(gnb1)=0 v(gf1)=0 v(gfb1)=0
-+ v(gn2)=0 v(gnb2)=0 v(gf2)=0 v(gfb2)=0
-+ v(gn3)=0 v(gnb3)=0 v(gf3)=0 v(gfb3)=0
-+ v(gn4)=0 v(gnb4)=0 v(gf4)=0 v(gfb4)=0
-+ v(gn5)=0 v(gnb5)=0 v(gf5)=0 v(gfb5)=0
-+ v(gn6)=0 v(gnb6)=0 v(gf6)=0 v(gfb6)=0
-+ v(gn7)=0 v(gnb7)=0 v(gf7)=0 v(gfb7)=0
-+ v(gn8)=0 v(gnb8)=0 v(gf8)=0 v(gfb8)=0
-+ v(gn9)=0 v(gnb9)=0 v(gf9)=0 v(gfb9)=0
-+ v(gn10)=0 v(gnb10)=0 v(gf10)=0 v(gfb10)=0
-+ v(gn11)=0 v(gnb11)=0 v(gf11)=0 v(gfb11)=0
-+ v(gn12)=0 v(gnb12)=0 v(gf12)=0 v(gfb12)=0
-+ v(gn13)=0 v(gnb13)=0 v(gf13)=0 v(gfb13)=0
-+ v(gn14)=0 v(gnb14)=0 v(gf14)=0 v(gfb14)=0
-+ v(gn15)=0 v(gnb15)=0 v(gf15)=0 v(gfb15)=0
++ v(xpath.gwbl0)=0 v(xpath.gwblb0)=0 v(xpath.xline0.gwbl_near)=0 v(xpath.xline0.gwblb_near)=0
++ v(xpath.gwbl1)=0 v(xpath.gwblb1)=0 v(xpath.xline1.gwbl_near)=0 v(xpath.xline1.gwblb_near)=0
++ v(xpath.gwbl2)=0 v(xpath.gwblb2)=0 v(xpath.xline2.gwbl_near)=0 v(xpath.xline2.gwblb_near)=0
++ v(xpath.gwbl3)=0 v(xpath.gwblb3)=0 v(xpath.xline3.gwbl_near)=0 v(xpath.xline3.gwblb_near)=0
++ v(xpath.gwbl4)=0 v(xpath.gwblb4)=0 v(xpath.xline4.gwbl_near)=0 v(xpath.xline4.gwblb_near)=0
++ v(xpath.gwbl5)=0 v(xpath.gwblb5)=0 v(xpath.xline5.gwbl_near)=0 v(xpath.xline5.gwblb_near)=0
++ v(xpath.gwbl6)=0 v(xpath.gwblb6)=0 v(xpath.xline6.gwbl_near)=0 v(xpath.xline6.gwblb_near)=0
++ v(xpath.gwbl7)=0 v(xpath.gwblb7)=0 v(xpath.xline7.gwbl_near)=0 v(xpath.xline7.gwblb_near)=0
++ v(xpath.gwbl8)=0 v(xpath.gwblb8)=0 v(xpath.xline8.gwbl_near)=0 v(xpath.xline8.gwblb_near)=0
++ v(xpath.gwbl9)=0 v(xpath.gwblb9)=0 v(xpath.xline9.gwbl_near)=0 v(xpath.xline9.gwblb_near)=0
++ v(xpath.gwbl10)=0 v(xpath.gwblb10)=0 v(xpath.xline10.gwbl_near)=0 v(xpath.xline10.gwblb_near)=0
++ v(xpath.gwbl11)=0 v(xpath.gwblb11)=0 v(xpath.xline11.gwbl_near)=0 v(xpath.xline11.gwblb_near)=0
++ v(xpath.gwbl12)=0 v(xpath.gwblb12)=0 v(xpath.xline12.gwbl_near)=0 v(xpath.xline12.gwblb_near)=0
++ v(xpath.gwbl13)=0 v(xpath.gwblb13)=0 v(xpath.xline13.gwbl_near)=0 v(xpath.xline13.gwblb_near)=0
++ v(xpath.gwbl14)=0 v(xpath.gwblb14)=0 v(xpath.xline14.gwbl_near)=0 v(xpath.xline14.gwblb_near)=0
++ v(xpath.gwbl15)=0 v(xpath.gwblb15)=0 v(xpath.xline15.gwbl_near)=0 v(xpath.xline15.gwblb_near)=0
+
+* trtol=2 as in the macro bench
+.option trtol=2
 
 .control
-tran 0.05n 425n
-let failed = 0
+save xpath.drven xpath.wlwr xpath.gwbl0 xpath.gwblb0 vdd
+tran 0.1n 192n
+let half = v(vdd)[0] / 2
 let first = 0
 let droop = 0
 let k = 1
-while k <= 16
-  let t_drv = -1
-  meas tran t_drv when v(drven)=0.5*v(vdd) rise=$&k+1
-  if t_drv < 0
-    let failed = 1
+while k <= 8
+
+  * far end of the line driven high, at the WL_WR 50% point of write k
+  let t_sample = -1
+  let level = -1
+  meas tran t_sample when v(xpath.wlwr)=$&half rise=$&k
+  if t_sample < 0
+    echo "swing_droop: WL_WR of write $&k is missing"
+    quit 1
+  end
+  if k % 2 = 1
+    meas tran level find v(xpath.gwbl0) at=t_sample
   else
-    let t_meas = t_drv + 3n
-    let level = -1
-    if k % 2 = 1
-      meas tran level find v(gf0) at=t_meas
-    else
-      meas tran level find v(gfb0) at=t_meas
-    end
-    let swing = 1000 * level
-    echo "swing_{$&k}_mv = $&swing"
-    if k = 1
-      let first = swing
-    end
-    let change = abs(swing - first)
-    if change > droop
-      let droop = change
-    end
+    meas tran level find v(xpath.gwblb0) at=t_sample
+  end
+  if level < 0
+    echo "swing_droop: the line level of write $&k is missing"
+    quit 1
+  end
+  let swing = 1000 * level
+  echo "swing_{$&k}_mv = $&swing"
+  if k = 1
+    let first = swing
+  end
+  let change = abs(swing - first)
+  if change > droop
+    let droop = change
   end
   let k = k + 1
 end
-if failed = 0
-  echo "droop_mv = $&droop"
-end
+echo "droop_mv = $&droop"
+rusage all
 .endc
 .end
