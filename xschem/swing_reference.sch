@@ -441,15 +441,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 60 0 0 {name=CNA W=10 L=10 MF=1 model=cap
 C {lab_pin.sym} 3420 30 0 1 {name=l_CNA_t lab=NA}
 C {lab_pin.sym} 3420 90 0 1 {name=l_CNA_b lab=VSS}
 T {0.2 pF on NA, so that the NA path lags like the NB and PC path and a fading boost pushes little net current into VG} 3500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 180 0 0 {name=MPS W=1 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3420 150 0 1 {name=l_MPS_t lab=VDD}
-C {lab_pin.sym} 3380 180 0 0 {name=l_MPS_g lab=PC}
-C {lab_pin.sym} 3420 210 0 1 {name=l_MPS_b lab=WK}
-C {lab_pin.sym} 3420 180 0 1 {name=l_MPS_k lab=VDD}
-T {W/L of MPO, charges WK while the loop pulls VG up, which also starts the boost on a supply ramp with CE high} 3480 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 300 0 0 {name=MNS W=3 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3420 270 0 1 {name=l_MNS_t lab=WK}
-C {lab_pin.sym} 3380 300 0 0 {name=l_MNS_g lab=NA}
-C {lab_pin.sym} 3420 330 0 1 {name=l_MNS_b lab=VSS}
-C {lab_pin.sym} 3420 300 0 1 {name=l_MNS_k lab=VSS}
-T {1.5 times the W/L of MNO, so that at balance the sink wins and WK falls} 3480 280 0 0 0.2 0.2 {}
