@@ -62,10 +62,18 @@ One replica current density for every code
    the data switch.
 
 Line level at ff and sf (open)
-   The far-end level is 26 mV high at ff and 15 mV low at sf against the 10 mV
-   row, while tt meets it at 1.45 and 1.95 V (``swing_levels`` runs at each
-   corner). The replica tracks the follower but not the data switch and the and2
-   gate's corner spread. Open, listed in signoff/pending.
+   The far-end level was 26 mV high at ff and 15 mV low at sf against the 10 mV
+   row, sampled 3 ns after DRVEN. Sampled where the receiver sees it, at
+   WL_WR's 50% point from the real control, the same replica leaves the line
+   up to 166 mV low (ss, 1.95 V, code 7) and 37 mV high (tt, 1.45 V, code 7)
+   in runs of the swing_levels deck on 2026-12-22. Cause: WL_WR opens 0.69 to
+   4.19 ns after DRVEN over the corners and supplies, and the follower's line
+   is still charging then. At ss, code 7 reaches only 427 mV by WL_WR even
+   with VG at 1.55 V, so no replica setting alone can meet the row. A slew
+   sensor that raised the loop current while VG moved made it worse (38.8 to
+   172 mV) and was removed. Open, listed in signoff/pending. The fix needs the
+   control's DRVEN to WL_WR time held long enough at every corner, or a
+   driver whose line settles to a fixed operating point.
 
 VG at ss above its budget (open)
    VG at code 7, ss, 1.45 V is 1.278 V against the 1.15 V budget (``swing_loop``
@@ -74,10 +82,52 @@ VG at ss above its budget (open)
    and moved the spread little, because the kick on VG grows with the width.
 
 Recovery from standby (open)
-   VG takes 3.6 us at tt and 8.3 us at ss to settle after CE rises
-   (``swing_wake``), far beyond the 16-cycle full-swing window of the control.
-   The loop is slew-limited by its 0.6 uA bias on 2 pF. A wake boost of the loop
-   current, or a longer window, is needed. Open, listed in signoff/pending.
+   VG took 3.6 us at tt and 8.3 us at ss to settle after CE rises, because the
+   loop is slew-limited by its 0.6 uA bias on 2 pF. A wake boost now runs the
+   loop at a higher bias until an RC timer (1.39 Mohm, 0.39 pF, about 550 ns)
+   has run down, and fades out through a long NMOS (W 1, L 2). VG then needs
+   1.60 us at tt, 2.89 us at ss, 1.52 us at ff, 0.66 us at sf and 2.49 us at fs
+   (codes 7 and 0, runs of the swing_wake deck on 2026-12-22), and the supply
+   current after settling equals the normal bias within 0.003%. Attempts:
+   boosts of 9 to 80 times and input pairs of W 16 to 48 (runs of 2026-12-22).
+   At code 7 the loop feeds back only 2/9 of VG, and at 1.45 V the output PMOS
+   runs out of headroom. Open, listed in signoff/pending.
+
+VBP filter kicked at wake
+   With the boost, the tail step kicked the filtered VBP by about 15 mV through
+   the input pair's gate capacitance, and VG then settled on the filter's
+   170 ns time constant. Fix: an LVT NMOS (MNRF) shorts the filter resistor
+   while the bias moves.
+
+Boost fade pushed VG up
+   As the boost faded, VG rose by 20 to 30 mV, because the two mirror paths
+   into the output had unequal delay. A 0.2 pF capacitor on NA (CNA) and the
+   gradual fade through the long NMOS reduced it, but did not remove it.
+
+Slew sensor held the boost on
+   A sensor that copied the output current and recharged the wake timer while
+   VG moved made the wake at tt 421 and 205 ns, but it fired on a supply ramp
+   and at ff, 1.45 V held the boost on with the loop settled (66 to 78 uA of
+   standing current). It was removed.
+
+Phase margin with the boost held on
+   With the boost forced on, code 0 at tt had 59.4 degrees. Removing the
+   sensor's load on PC and NA, shortening the input pair to L 1 and the output
+   mirror to W 4, L 4, and a smaller CNA gave 64.9 degrees, and at least 64.9
+   at every corner (runs of the swing_loop deck on 2026-12-22).
+
+Start-up on a supply ramp (open)
+   With CE rising with VDD over 2 us, the RC timer does not fire, so the loop
+   settles at its normal bias: 2.59 us after the ramp at tt, 1.50 us at ff, and
+   not within the bench's window at ss, sf and fs (runs of the swing_startup
+   deck on 2026-12-22). Open, listed in signoff/pending.
+
+Droop at ss (open)
+   Sampled at WL_WR, the back-to-back writes at ss read about 350 mV on GWBL
+   and 390 mV on GWBLB, a 45.3 mV spread against 25 mV, because the lines are
+   still rising when WL_WR opens (run of the swing_droop deck at ss on
+   2026-12-22). tt and ff meet the row with 4.8 and 4.3 mV. Open, listed in
+   signoff/pending.
 
 Sense amplifier
 ---------------
