@@ -8,7 +8,7 @@ CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TOOLS := xschem ngspice signoff python3
 
-.PHONY: all netlists stimulus setup check-tools check-kit test checkerboard clean
+.PHONY: all netlists stimulus setup check-tools check-kit test checkerboard mismatch-split clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := build/stimulus/macro.sp build/stimulus/short.sp
@@ -45,6 +45,13 @@ build/stimulus/%.sp: scripts/stimulus.py | check-tools
 # the checkerboard and its inverse on the whole macro at the typical corner
 checkerboard: setup all
 	signoff sim signoff/polarbias.toml macro --corner tt
+
+# minimum-swing spread by device group at fs, 1.45 V, at both temperature ends
+# It takes about two hours of CPU on two cores, so it is not part of test.
+SPLIT_OUT ?= build/mismatch_split
+mismatch-split: setup all
+	python3 scripts/mismatch_split.py --corner fs --vdd 1.45 --temp -40 --samples 30 --jobs 2 --out $(SPLIT_OUT)
+	python3 scripts/mismatch_split.py --corner fs --vdd 1.45 --temp 105 --samples 30 --jobs 2 --out $(SPLIT_OUT)
 
 # sign-off on every configuration and the script tests side by side, then the open items
 # The tests run beside sign-off, because they fill the cores that the last
