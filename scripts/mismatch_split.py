@@ -21,9 +21,10 @@ SUFFIX = "__mismatch"
 KIT_DEVICE = "sky130_fd_pr__"
 MATCH_MV = 0.01
 
-# An entry is SCOPE:INSTANCE, with an empty scope for the top of the deck. An
-# entry takes the instance's whole subtree, so together the groups must hold
-# every kit device of the deck exactly once.
+# An entry is SCOPE:INSTANCE, with an empty scope for the top of the deck, or
+# SCOPE:INSTANCE.INNER for a part of an instance whose master is placed more
+# than once. An entry takes the whole subtree below it, and together the groups
+# must hold every kit device of the deck exactly once.
 GROUPS = [
     ("receiver", "receiver pair (MUPL MUPR MDNL MDNR)",
      ["assist:xmupl", "assist:xmupr", "assist:xmdnl", "assist:xmdnr"]),
@@ -37,8 +38,12 @@ GROUPS = [
     ("buffers", "bench buffers (buf_2, 3 x buf_4)", [":xdata", ":xdrven", ":xwlwr", ":xwwl"]),
 ]
 
-# Finer groups inside the write driver, run only when asked for by name.
+# Finer groups, run only when asked for by name
 EXTRA_GROUPS = [
+    ("cell0_pullup", "cell 0 pull-ups (MPUL MPUR)", ["slice:xcell0.xmpul", "slice:xcell0.xmpur"]),
+    ("cell0_pulldown", "cell 0 pull-downs (MPDL MPDR)", ["slice:xcell0.xmpdl", "slice:xcell0.xmpdr"]),
+    ("cell0_access", "cell 0 write access (MPGL MPGR)", ["slice:xcell0.xmpgl", "slice:xcell0.xmpgr"]),
+    ("cell0_read", "cell 0 read stack (MRDW MRDQ)", ["slice:xcell0.xmrdw", "slice:xcell0.xmrdq"]),
     ("follower", "write driver followers (MFH MFHB)", ["write_driver:xmfh", "write_driver:xmfhb"]),
     ("switch", "write driver data switches (MSH MSHB)", ["write_driver:xmsh", "write_driver:xmshb"]),
     ("driver_rest", "write driver pulls and gates",
@@ -233,7 +238,8 @@ class Netlist:
                     raise SplitError(f"bare device {words[0]} in {scope.name}: its mismatch cannot be switched")
 
     def instance(self, entry):
-        scope_name, _, name = entry.lower().partition(":")
+        scope_name, _, path = entry.lower().partition(":")
+        name, _, inner = path.partition(".")
         scope = self.top if scope_name == "" else self.subckts.get(scope_name)
         if scope is None:
             raise SplitError(f"{entry}: no subcircuit {scope_name}")
@@ -243,26 +249,36 @@ class Netlist:
             raise SplitError(f"{entry}: {scope_name or 'the top'} is in {scope.source}, which is not rewritten")
         if name not in scope.instances:
             raise SplitError(f"{entry}: no instance {name} in {scope_name or 'the top of the deck'}")
+
+        # follow the path below the instance
+        words = scope.instances[name][2]
+        for step in filter(None, inner.split(".")):
+            below = self.subckts.get(words[master_index(words)].lower())
+            if below is None or step not in below.instances:
+                raise SplitError(f"{entry}: no instance {step} below {name}")
+            words = below.instances[step][2]
         return scope, scope.instances[name]
 
     def leaves(self):
-        """(path, entries on the way) of every kit device reached from the top, and the
-        number of times that each subcircuit is placed"""
+        """(path, every entry that would hold it) of each kit device reached from the top,
+        and the number of times that each subcircuit is placed"""
         found, placed = [], {}
 
-        def walk(scope, path, trail):
+        # Entries that end at the parent are carried down one level, and every entry
+        # met on the way is kept, since an entry holds its whole subtree.
+        def walk(scope, path, above, ending):
             for name, (_, _, words) in scope.instances.items():
                 master = words[master_index(words)].lower()
-                here = trail + [f"{scope.name}:{name}"]
+                here = [entry + "." + name for entry in ending] + [f"{scope.name}:{name}"]
                 if master.startswith(KIT_DEVICE):
-                    found.append((path + name, here))
+                    found.append((path + name, above + here))
                 elif master in self.subckts:
                     placed[master] = placed.get(master, 0) + 1
-                    walk(self.subckts[master], path + name + ".", here)
+                    walk(self.subckts[master], path + name + ".", above + here, here)
                 else:
                     raise SplitError(f"{path}{name}: no subcircuit {master}")
 
-        walk(self.top, "", [])
+        walk(self.top, "", [], [])
         return found, placed
 
 
@@ -306,25 +322,26 @@ def switch_on(netlist, entries, model_files, cache=None):
     """Rewritten editable files, {path: text}, with each entry's instance moved to a copy of
     its master whose kit devices have mismatch on, and the text of those copies"""
     cache = {} if cache is None else cache
-    edits = {}
-    needed = []
+    wanted = {}
     for entry in entries:
-        scope, (first, last, words) = netlist.instance(entry)
-        index = master_index(words)
-        master = words[index].lower()
-        edits.setdefault(scope.source, {})[first] = (last, " ".join(words[:index] + [master + SUFFIX] + words[index + 1:]))
-        needed.append(master)
-
-    # copy the masters, down to the kit devices
+        scope, card = netlist.instance(entry)
+        inner = entry.lower().partition(":")[2].partition(".")[2]
+        wanted.setdefault((scope.source, card[0]), (card, set()))[1].add(inner)
     copies, done = [], set()
 
+    def rename(card, master):
+        words = split_words(card)
+        index = master_index(words)
+        return " ".join(words[:index] + [master] + words[index + 1:])
+
+    # copy a master with every kit device below it switched on
     def copy(name):
         if name in done:
-            return
+            return name + SUFFIX
         done.add(name)
         if name.startswith(KIT_DEVICE):
             copies.append(kit_copy(name, model_files, cache))
-            return
+            return name + SUFFIX
         subckt = netlist.subckts.get(name)
         if subckt is None:
             raise SplitError(f"no subcircuit {name}")
@@ -332,16 +349,40 @@ def switch_on(netlist, entries, model_files, cache=None):
         for _, _, card in subckt.cards:
             words = split_words(card)
             if words and words[0][0] in "xX":
-                index = master_index(words)
-                inner = words[index].lower()
-                copy(inner)
-                card = " ".join(words[:index] + [inner + SUFFIX] + words[index + 1:])
+                card = rename(card, copy(words[master_index(words)].lower()))
             lines.append(card)
         lines.append(f".ends {name}{SUFFIX}")
         copies.append("\n".join(lines))
+        return name + SUFFIX
 
-    for name in needed:
-        copy(name)
+    # copy a master with only the given paths below it switched on
+    def part(name, paths):
+        new = f"{name}__part_" + "_".join(sorted(paths)).replace(".", "_")
+        if new in done:
+            return new
+        done.add(new)
+        subckt = netlist.subckts[name]
+        nested = {}
+        for path in paths:
+            head, _, rest = path.partition(".")
+            nested.setdefault(head, set()).add(rest)
+        lines = [" ".join([".subckt", new] + subckt.header[2:])]
+        for _, _, card in subckt.cards:
+            words = split_words(card)
+            if words and words[0].lower() in nested:
+                master = words[master_index(words)].lower()
+                inner = nested[words[0].lower()]
+                card = rename(card, copy(master) if "" in inner else part(master, inner))
+            lines.append(card)
+        lines.append(f".ends {new}")
+        copies.append("\n".join(lines))
+        return new
+
+    edits = {}
+    for (source, first), ((_, last, words), paths) in sorted(wanted.items()):
+        master = words[master_index(words)].lower()
+        target = copy(master) if "" in paths else part(master, paths)
+        edits.setdefault(source, {})[first] = (last, rename(" ".join(words), target))
 
     # rewrite the cards, last first
     texts = {}

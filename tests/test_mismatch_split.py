@@ -208,3 +208,33 @@ def test_deck_settings():
         split.set_deck(text.replace(".option seed=1", ""), seed=3)
     with pytest.raises(split.SplitError):
         split.set_deck(text, includes=["/tmp/cells.spice"])
+
+
+def test_part_of_a_shared_master_gets_its_own_copy():
+    texts, copies = split.switch_on(netlist(), ["latch:xbuf.xmn"], MODELS)
+    found = masters(texts[DECK])
+    assert found["xbuf"] == "inv__part_xmn"
+    assert found["xdrive"] == "inv"
+    assert ".subckt inv__part_xmn a y vdd vss" in copies
+    part = copies[copies.index(".subckt inv__part_xmn"):]
+    part = part[:part.index(".ends")]
+    inner = masters(part)
+    assert inner == {"xmn": "sky130_fd_pr__nfet_01v8__mismatch", "xmp": "sky130_fd_pr__pfet_01v8"}
+
+
+def test_parts_of_a_shared_master_split_the_fixture():
+    groups = [LATCH, ("nmos", "buffer NMOS", ["latch:xbuf.xmn"]), ("pmos", "buffer PMOS", ["latch:xbuf.xmp"]),
+              ("drive", "driving inverter", [":xdrive"])]
+    assert split.check_groups(netlist(), groups) == 6
+    with pytest.raises(split.SplitError):
+        split.check_groups(netlist(), groups[:2] + groups[3:])
+    with pytest.raises(split.SplitError):
+        split.switch_on(netlist(), ["latch:xbuf.xmissing"], MODELS)
+
+
+def test_parts_in_either_order_give_the_same_decks():
+    first_texts, first_copies = split.switch_on(netlist(), ["latch:xbuf.xmp", "latch:xbuf.xmn", ":xdrive"], MODELS)
+    second_texts, second_copies = split.switch_on(netlist(), [":xdrive", "latch:xbuf.xmn", "latch:xbuf.xmp"], MODELS)
+    assert first_texts == second_texts
+    assert subckt_blocks(first_copies) == subckt_blocks(second_copies)
+    assert masters(first_texts[DECK])["xbuf"] == "inv__part_xmn_xmp"
