@@ -118,5 +118,5 @@ doc/datasheet.rst).
 | benches/ | ngspice decks and bench fixtures |
 | scripts/ | stimulus generator, measurement scripts, set-up |
 | signoff/ | configuration, the locked limits copy, pending items |
-| doc/ | datasheet, design review table, failure log, CPU time |
+| doc/ | datasheet, design review table, failure log, CPU time, minimum-swing spread by device group |
 | tests/ | tests of the scripts, with their cases |
