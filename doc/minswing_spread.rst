@@ -267,8 +267,35 @@ offset alone can therefore not bring the minimum-swing goal within 300 mV. The
 split points instead to a receiver that resolves before the word line opens, or
 to a cell that is kept off the lines until they are decided.
 
+After the receiver change
+------------------------
+
+The split led to the present receiver. The bench now takes its pulses from
+the control at each corner and sample (scripts/minswing.py), and with those
+pulses the old receiver lost even more of its margin to the cell, because it
+needed 1.5 to 3 ns to bring LWBL to VDD at fs, -40 C, while WWL rises about
+0.6 ns after WL_WR falls. A PMOS header gated by WL_WR now keeps the
+receiver's pair off while the mux is open, so the pair could grow to W 2 and
+L 0.3, and the receiver has resolved before WWL rises.
+
+At fs, 1.45 V, -40 C, 12 samples gave a mean of 64.2 mV and a sigma of
+12.8 mV for a write of 1 and 73.5 and 12.7 mV for a write of 0 (signoff sim
+minswing, 2026-12-22, schematic). The receiver's offset sigma at the same
+corner is 9.7 mV (signoff sim lwr_offset, 12 samples), so the spread is now
+close to the receiver's own. The local lines take the global levels almost
+fully, because the pair is off while WL_WR is high. In a nominal run at that
+corner the difference LWBL - LWBLB as WL_WR falls is 93 to 99% of the far-end
+difference GWBL - GWBLB, and the far-end level rises by only 2 to 4 mV while
+WL_WR is high. The split itself was not run again on the new receiver.
+
 What was run and what was not
 -----------------------------
+
+The split ran on the design before the header and on the bench of that
+time, which drove its own 0.5 ns WL_WR. The script reads the run.sp of a
+deck bench, while the minswing bench is now a command bench with a timing
+deck and a search deck, so ``make mismatch-split`` stops with an error on the
+present design and has to be adapted before it can run again.
 
 Only fs at 1.45 V was split, at -40 C and 105 C, with 30 samples, on the
 schematic with the bench's lumped global-line load. The sf corner, which also
