@@ -33,7 +33,7 @@ xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq b
 + pchl rden pchgb sae vdd 0 control
 
 * load the outputs with the macro's estimated loads
-cwlwr wlwr 0 120f
+cwlwr wlwr 0 155f
 cdrven drven 0 190f
 cfullq fullq 0 120f
 crz rz 0 120f

@@ -34,7 +34,7 @@ xslice 0 0 vdd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl
 + wlwr wlrd pchl rden 0 0 vdd 0 slice
 
 * the other 15 columns on the control's lines and the word lines
-cwlwr wlwr 0 112f
+cwlwr wlwr 0 145f
 cdrven drven 0 178f
 cfullq fullq 0 112f
 crz rz 0 112f

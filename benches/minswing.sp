@@ -15,21 +15,23 @@ vbn vbn 0 {-vbias}
 vg vg_source 0 {gate}
 rg vg_source vg 100
 
-* data through a buffer; the control's pulses, as timed by the timing deck
-* at this corner and sample, through 100 ohm with their own edges
+* drive the data through a buffer, and the control's pulses as the timing
+* deck found them at this corner and sample, through 100 ohm
+* Each ramp lasts 1.25 times the measured 10 to 90% edge, so that the edge
+* here has the same 10 to 90% time.
 vdata data_source 0 {data*vdd}
 xdata data_source 0 0 vdd vdd data_bit sky130_fd_sc_hd__buf_2
-vdrven drven_source 0 pwl(0 0 {t_drven - e_drven/2} 0 {t_drven + e_drven/2} {vdd})
+vdrven drven_source 0 pwl(0 0 {t_drven - e_drven/1.6} 0 {t_drven + e_drven/1.6} {vdd})
 rdrven drven_source drven 100
 cdrven drven 0 178f
-vbiasen biasen_source 0 pwl(0 0 {t_biasen - e_biasen/2} 0 {t_biasen + e_biasen/2} {vdd})
+vbiasen biasen_source 0 pwl(0 0 {t_biasen - e_biasen/1.6} 0 {t_biasen + e_biasen/1.6} {vdd})
 rbiasen biasen_source biasen 100
 cbiasen biasen 0 122f
-vwlwr wlwr_source 0 pwl(0 0 {t_open - e_open/2} 0 {t_open + e_open/2} {vdd}
-+ {t_close - e_close/2} {vdd} {t_close + e_close/2} 0)
+vwlwr wlwr_source 0 pwl(0 0 {t_open - e_open/1.6} 0 {t_open + e_open/1.6} {vdd}
++ {t_close - e_close/1.6} {vdd} {t_close + e_close/1.6} 0)
 rwlwr wlwr_source wlwr 100
-cwlwr wlwr 0 112f
-vwwl wwl_source 0 pwl(0 0 {t_wwl - e_wwl/2} 0 {t_wwl + e_wwl/2} {vdd})
+cwlwr wlwr 0 145f
+vwwl wwl_source 0 pwl(0 0 {t_wwl - e_wwl/1.6} 0 {t_wwl + e_wwl/1.6} {vdd})
 rwwl wwl_source wwl0 100
 cwwl wwl0 0 25f
 
@@ -120,14 +122,15 @@ while direction < 2
     end
 
     * check the ends, then bisect
-    * With the rails tilted by the data, the receiver can write the cell with
-    * the lines at their idle level. The swing is then no more than that level,
-    * which is taken as the figure.
+    * At VG = 0 the data line still sits about 20 mV up, coupled from the data
+    * switch's gate, and with the rails tilted the receiver can write the cell
+    * there. The swing is then no more than that level, which is taken as the
+    * figure once VG = VDD has been checked as well.
     if step eq 0
-      if $written
+      let idle = $written
+      if idle
         echo "minswing: data $&data_value is written at VG = 0, at the idle line level"
-        let swing = $level
-        let step = 12
+        let idle_swing = $level
       end
       let high = $supply
     end
@@ -137,6 +140,10 @@ while direction < 2
         quit 1
       end
       let swing = $level
+      if idle
+        let swing = idle_swing
+        let step = 12
+      end
     end
     if step gt 1
       if step lt 12

@@ -79,4 +79,8 @@ xslice gwbl0 gwblb0 vdd_array wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wlwr wlrd pchl rden vssl vssr vdd_array 0 slice
 
+* the other 15 columns on WL_WR and BIASEN
+cwlwr wlwr 0 145f
+cbiasen biasen 0 122f
+
 .ends write_path

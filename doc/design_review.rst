@@ -205,22 +205,40 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - swing_levels and swing_droop sample the line 3 ns after DRVEN, while
        WL_WR opens earlier.
      - moderate
-     - Sample at WL_WR's 50% point.
-     - Not changed yet. The rows still sample 3 ns after DRVEN.
+     - Sample at WL_WR's 50% point, from the real control.
+     - Rows ``swing_levels`` and ``swing_droop``, now at every corner. Done:
+       both take the far-end line as WL_WR rises through 50%, and the
+       minimum-swing search takes its level there too. Sampled there, the
+       line is far off its tap (R10), and the droop misses at ss (45.3 mV),
+       both listed in signoff/pending.
    * - R9
      - The minimum swing misses its goal at fs, with a sigma four times the
        receiver's offset sigma.
      - serious
-     - Find the source of the spread and change the circuit.
-     - Locked rows ``min_swing_*`` and their mirror. Open, listed in
-       signoff/pending. Goal 407.1 mV against 300 mV (whole CI run of 2026-12-22 20:03).
+     - A split by device group (see the document on the minimum-swing spread)
+       put 39 of the 42 mV sigma at fs, -40 C on the written cell's access
+       transistors, because the receiver had not resolved when WWL rose and
+       the cell pushed back. The search now takes the control's own pulses at
+       each corner and sample. A PMOS header gated by WL_WR keeps the
+       receiver's pair off while the mux is open, and the pair is W 2, L 0.3.
+     - Locked rows ``min_swing_*`` and their mirror. Met: 30 samples at each of
+       sf and fs at both temperature ends gave goals of 137.9 mV (write 1)
+       and 124.2 mV (write 0) against 300 mV in review runs of the header
+       (signoff sim minswing, 2026-12-22). The offset row holds at 9.9 mV (sf)
+       and 9.7 mV (fs), 12 samples.
    * - R10
      - VG needs 3.6 us to settle after standby, and the line level is 15 to
        26 mV off its tap at ff, sf and fs.
      - serious
-     - A wake boost of the loop, and a replica that tracks the data switch.
-     - Rows ``swing_wake`` and ``swing_levels``. Open, listed in
-       signoff/pending. VG needs 3.63 us at tt, and the line is 26.3 mV off at ff, 1.95 V (whole CI run of 2026-12-22 20:03).
+     - A wake boost of the loop, timed by its own RC timer. The replica was not
+       changed, because sampled at WL_WR the line is still charging, and at
+       ss no VG gives code 7 by then.
+     - Rows ``swing_wake``, ``swing_startup`` and ``swing_levels`` at every
+       corner. Open, listed in signoff/pending: VG needs 1.60 us at tt and
+       2.89 us at ss after CE rises, and the line is up to 166 mV off its tap
+       (runs of 2026-12-22). The boost ends by itself (row
+       ``swing_wake_boost_off``) and the phase margin stays at 64.9 degrees
+       or more with the boost held on.
    * - R11
      - The old control took 209 of 566 fJ per bit of a write.
      - moderate
@@ -232,3 +250,84 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - A breakdown by block, then the header and raised rails of DR9.
      - Stretch row ``standby_leakage``. Not changed yet. The standby bench averaged the magnitude of a ringing supply current, and now averages each pin first: 2.21 uA at ff, 1.95 V, 105 C (whole CI run of 2026-12-22 20:03), still over the 2 uA stretch row.
 
+Review of the receiver header
+-----------------------------
+
+The PMOS header on the receiver and the new minimum-swing search were
+reviewed by a reviewer who had no part in them, with the specification, the
+plan and the change. The reviewer found no case that makes a row fail. The
+cases below are what the reviewer showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - H1
+     - No row judges the header's job. With its gate tied to VSS every row
+       still passes, and only the local-line energy rises, from 72.5 to 115.2
+       fJ per bit at tt.
+     - moderate
+     - Row ``write_local_energy`` (at most 95 fJ per bit at tt) and the planted
+       fault tests/faults/header_always_on.patch, which must fail it.
+     - The fault gave 105.3 fJ at tt, 105 C (signoff sim write on a patched
+       copy, 2026-12-23). Judged in every CI run.
+   * - H2
+     - The search's timing deck ran to 14 ns, so a sample cost 28 to 32 s
+       against about 14 s before.
+     - moderate
+     - The timing deck stops at 11 ns, after WWL, and no longer waits for the
+       cell to flip.
+     - CPU time in doc/cpu_time.rst.
+   * - H3
+     - At fs, -40 C LWBL reaches 90% of VDD 0.76 to 0.92 ns after WL_WR falls,
+       against the plan's 0.6 ns, and WWL rises at 0.63 ns. The write still
+       succeeds.
+     - minor
+     - None. A header of W 6 would give 0.58 ns but adds about 8 fF per column
+       on WL_WR. The write time row holds (2.64 ns at sf, -40 C).
+     - Row ``write_time``.
+   * - H4
+     - At VG = 0 the data line sits 19 mV up by coupling, so at sf about 12 of
+       30 samples stop at that floor and skip the check at VG = VDD, which
+       understates the sigma there.
+     - minor
+     - The search always checks VG = VDD. The floor stays the figure, because
+       the driver gives no lower swing. The goal is set by fs.
+     - tests/test_minswing.py.
+   * - H5
+     - The offset bench drives its own 0.6 ns WL_WR, not the control's edges.
+       With the control's edges the sigma at sf moves from 9.9 to 7.8 mV.
+     - minor
+     - None yet. The row holds either way.
+     - Row ``lwr_offset_sigma``.
+   * - H6
+     - The header nearly doubles each column's gate load on WL_WR, and the
+       write path carried no WL_WR or BIASEN load for the other 15 columns.
+     - minor
+     - 145 fF on WL_WR for 15 columns (155 fF for 16 in the control bench),
+       and 122 fF on BIASEN in the write path.
+     - Rows ``write_time`` and ``control_checks``.
+   * - H7
+     - The search deck's ramps lasted the measured 10 to 90% time, so its
+       edges were about 20% faster than the control's.
+     - minor
+     - Each ramp lasts 1.25 times the measured edge.
+     - tests/test_minswing_script.py.
+   * - H8
+     - The write_modes rows run at tt only, on the reason that the modes do
+       not depend on the corner, but at ss the ASSIST-low line reaches 0.84 V
+       and at fs, -40 C the code-0 line is 129.5 mV.
+     - moderate
+     - Not fixed yet. The reason now says so.
+     - Listed in signoff/pending as write-modes-corners.
+   * - H9
+     - The hold SNM bench holds both local lines at VDD, while the receiver
+       holds one of them at a rail, down to -100 mV.
+     - minor
+     - Not run.
+     - Open.

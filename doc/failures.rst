@@ -414,11 +414,15 @@ Search start before the first edge
    whichever pulse, at 0.5 ns.
 
 Cell written with no swing
-   With the header, the receiver at sf resolves from the rail tilt alone, so
-   VG = 0 wrote the cell and the search stopped as if the bench were broken.
-   Fix: the idle line level (about 20 mV) is then taken as the minimum swing,
-   since no lower swing exists. A search whose top, VG = VDD, does not write
-   still fails.
+   With the header, the receiver at sf resolves from VG = 0, so the search
+   stopped as if the bench were broken. At VG = 0 the data line sits about
+   19 mV up, charge coupled from the data switch's gate as DRVEN rises, while
+   the other line stays near 3 mV, and the rail tilt adds to that difference.
+   Fix: that line level is then taken as the minimum swing, since the driver
+   gives no lower one, and the search still checks that VG = VDD writes. At
+   sf, -40 C about 12 of 30 samples sit at this floor, so the sigma there is
+   understated (a review run with the lines drained through 5 kohm gave 10.2
+   against 7.35 mV), while the goal is set by fs.
 
 Measurement scripts
 -------------------

@@ -50,8 +50,10 @@ def pulse_parameters(timing):
     if order != sorted(order) or len(set(order)) != len(order):
         raise MeasurementError("DRVEN, WL_WR rise, WL_WR fall and WWL are out of order: "
                                + ", ".join(f"{value:.3f}" for value in order))
-    # start the first edge at least FIRST_EDGE_NS into the deck
-    first = min(timing[name] - timing["edge_" + name] / 2 for name in TIMES)
+    if timing["open_ns"] + timing["edge_open_ns"] / 1.6 >= timing["close_ns"] - timing["edge_close_ns"] / 1.6:
+        raise MeasurementError("WL_WR is too short for its own edges")
+    # start the first ramp FIRST_EDGE_NS into the deck; a ramp lasts 1.25 edges
+    first = min(timing[name] - timing["edge_" + name] / 1.6 for name in TIMES)
     shift = FIRST_EDGE_NS - first
     names = {"drven_ns": "t_drven", "biasen_ns": "t_biasen", "open_ns": "t_open",
              "close_ns": "t_close", "wwl_ns": "t_wwl"}

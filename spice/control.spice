@@ -76,7 +76,7 @@ xbias write_pulse assist_q VSS VSS VDD VDD bias_pulse sky130_fd_sc_hd__and2_1
 xbias_drive bias_pulse VSS VSS VDD VDD bias_drive sky130_fd_sc_hd__buf_4
 xbiasen bias_drive VSS VSS VDD VDD BIASEN sky130_fd_sc_hd__buf_4
 
-* drive WLWR with buf_16 for 120 fF, so that the short pulse reaches VDD
+* drive WLWR with buf_16 for 155 fF, so that the short pulse reaches VDD
 xwlwr_pulse write_open write_close VSS VSS VDD VDD wlwr_pulse sky130_fd_sc_hd__xor2_2
 xwlwr_drive wlwr_pulse VSS VSS VDD VDD wlwr_drive sky130_fd_sc_hd__buf_8
 xwlwr wlwr_drive VSS VSS VDD VDD WLWR sky130_fd_sc_hd__buf_16

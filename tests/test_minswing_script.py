@@ -44,7 +44,7 @@ def test_figure_printed_twice_fails():
 
 def test_pulses_move_so_that_the_first_edge_starts_at_half_a_nanosecond():
     values = parameters(minswing.pulse_parameters(TIMING))
-    assert values["t_drven"] - values["e_drven"] / 2 == pytest.approx(0.5e-9)
+    assert values["t_drven"] - values["e_drven"] / 1.6 == pytest.approx(0.5e-9)
     assert values["t_open"] - values["t_drven"] == pytest.approx((4.0693 - 1.6079) * 1e-9)
     assert values["t_close"] - values["t_open"] == pytest.approx(0.883e-9)
     assert values["t_wwl"] - values["t_close"] == pytest.approx(0.6007e-9)
@@ -57,8 +57,8 @@ def test_slow_biasen_edge_sets_the_start():
     # at sf, -40 C the BIASEN edge is the longest and starts first
     slow = dict(TIMING, edge_biasen_ns=1.41)
     values = parameters(minswing.pulse_parameters(slow))
-    assert values["t_biasen"] - values["e_biasen"] / 2 == pytest.approx(0.5e-9)
-    assert values["t_drven"] - values["e_drven"] / 2 > 0.5e-9
+    assert values["t_biasen"] - values["e_biasen"] / 1.6 == pytest.approx(0.5e-9)
+    assert values["t_drven"] - values["e_drven"] / 1.6 > 0.5e-9
 
 
 def test_swapped_wlwr_edges_fail():
@@ -71,6 +71,11 @@ def test_word_line_before_wlwr_falls_fails():
     early = dict(TIMING, wwl_ns=4.5)
     with pytest.raises(minswing.MeasurementError, match="out of order"):
         minswing.pulse_parameters(early)
+
+
+def test_wlwr_shorter_than_its_edges_fails():
+    with pytest.raises(minswing.MeasurementError, match="too short"):
+        minswing.pulse_parameters(dict(TIMING, close_ns=4.2))
 
 
 def test_edge_in_seconds_fails():
