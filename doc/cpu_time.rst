@@ -3,7 +3,7 @@ CPU time
 
 Each bench run is one single-threaded ngspice process. The times below are the
 wall time of one run, taken from its run folder, in the whole CI run of
-2026-12-22 20:03 on a clean clone on an 8-core machine with 24 GB, while the
+2026-12-23 00:20 on a clean clone on an 8-core machine with 24 GB, while the
 other runs filled the remaining cores. They are measured figures, not limits
 that a test checks.
 
@@ -16,43 +16,43 @@ that a test checks.
      - Budget
    * - macro
      - 5
-     - 30.8 min on average, 34.4 min at most
+     - 31.4 min on average, 36.0 min at most
      - 15 min (missed)
    * - macro_tolerance
      - 1
-     - 4.2 min
+     - 4.4 min
      - 
    * - control
      - 5
-     - 4.0 min on average, 4.3 min at most
+     - 4.7 min on average, 5.4 min at most
      - 
    * - write
      - 10
-     - 2.1 min on average, 2.5 min at most
+     - 1.9 min on average, 2.2 min at most
      - 
    * - read
      - 7
-     - 60 s on average, 76 s at most
+     - 51 s on average, 59 s at most
      - 
    * - lrbl
      - 220
-     - 16 s on average, 37 s at most
+     - 16 s on average, 33 s at most
      - 
    * - standby
      - 1
-     - 2.7 min
+     - 3.0 min
      - 
    * - minswing
      - 120
-     - 14 s on average, 21 s at most
+     - 28 s on average, 36 s at most (timing deck and search, 14 s before the timing deck)
      - 30 s
    * - lwr_offset
      - 60
-     - 8 s on average, 11 s at most
+     - 9 s on average, 12 s at most
      - 10 s
    * - hold_snm
      - 150
-     - not timed (a command bench, no run log)
+     - 1 s on average
      - 5 s
    * - sa_offset
      - 30
@@ -60,31 +60,35 @@ that a test checks.
      - 
    * - swing_loop
      - 5
-     - 17 s on average, 19 s at most
+     - 42 s on average, 50 s at most
      - 
    * - swing_levels
-     - 8
-     - 84 s on average, 105 s at most
+     - 10
+     - 4.8 min on average, 6.3 min at most
      - 
    * - swing_droop
-     - 1
-     - 111 s
+     - 5
+     - 6.0 min on average, 7.0 min at most
      - 
    * - swing_wake
-     - 1
-     - 53 s
+     - 5
+     - 42 s on average, 44 s at most
+     - 
+   * - swing_startup
+     - 5
+     - 23 s on average, 32 s at most
      - 
    * - write_modes
      - 1
-     - 5.3 min
+     - 4.8 min
      - 
    * - sense
      - 1
-     - 51 s
+     - 60 s
      - 
 
-The whole CI run took 43 minutes, and the machine's memory in use
-peaked at 23.5 GB of RAM and 5.2 GB of swap (``free``, read every
+The whole CI run took 56 minutes, and the machine's memory in use
+peaked at 24.1 GB of RAM and 5.8 GB of swap (``free``, read every
 20 s). The CI script adds 16 GB of swap when the machine has less than 40 GB
 of memory and swap together, because five macro runs hold about 21 GB.
 
@@ -183,15 +187,17 @@ the 32 bits read. In the CI run above:
      - WL_WR, second write
      - Bits read right
    * - trtol=1
-     - 0.535 ns
-     - 0.572 ns
+     - 0.523 ns
+     - 0.558 ns
      - 32 of 32
    * - trtol=2
      - 0.503 ns
-     - 0.596 ns
+     - 0.568 ns
      - 32 of 32
 
-The largest difference is 6.0%, over the 5% that the plan allows, so the
-row is listed in signoff/pending, and the two settings read 0 bits
-differently. Earlier runs of the same comparison are in doc/failures.rst
-(WL_WR width at the default tolerance).
+The largest difference is 3.8%, within the 5% that the plan allows, and the
+two settings read 0 bits differently. In earlier runs the same comparison gave
+up to 6.0%, because the 0.5 ns pulse moves by about 0.03 ns with unrelated
+netlist changes (failure log, WL_WR width at the default tolerance). The
+wider WL_WR load of this run (155 fF for 16 columns with the receiver's
+header) is the latest such change.

@@ -18,7 +18,11 @@ cells that are not read.
 
 A write drives each global write bit-line pair to (VSW, 0) for a 1 and to
 (0, VSW) for a 0, with VSW = (CODE + 2) x 50 mV. With ASSIST high, the
-column's VSSL and VSSR rails move to VBP and VBN with the data. With ASSIST low,
+column's VSSL and VSSR rails move to VBP and VBN with the data. While WL_WR
+is high the write mux moves the global levels onto the local lines, and the
+receiver's PMOS header is off, so the receiver draws no crowbar current. When
+WL_WR falls the receiver regenerates to full swing, and WWL then writes the
+cell. With ASSIST low,
 or FULL high, the write goes out at full swing, and both lines return to VSS at
 the end of that cycle. A read gives Q after SAE and holds it until the next
 read.
@@ -26,8 +30,10 @@ read.
 Timing
 ------
 
-The figures below come from the whole CI run of 2026-12-22 20:03 on a clean clone, on
-the schematic. Read access is taken on a 0-read that directly follows a 1-read
+The read and write figures below come from the whole CI run of 2026-12-23
+00:20 on a clean clone, on the schematic, and the control's intervals from the
+whole CI run of 2026-12-22 20:03, before the receiver's header added load on
+WL_WR. Read access is taken on a 0-read that directly follows a 1-read
 in the same column, and write time at code 5.
 
 .. list-table::
@@ -43,7 +49,7 @@ in the same column, and write time at code 5.
      - read bench
    * -
      - ss, 1.45 V, -40 C / 105 C
-     - 1.17 / 1.45 ns
+     - 1.35 / 1.44 ns
      - read bench
    * -
      - ff, 1.95 V, 105 C
@@ -51,27 +57,27 @@ in the same column, and write time at code 5.
      - read bench
    * -
      - sf / fs, 1.45 V
-     - 2.62 / 1.63 ns
+     - 2.62 / 1.62 ns
      - read bench
    * - Write, WL_WR 50% to the cell flipping, code 5
      - tt, 1.8 V, -40 C / 105 C
-     - 1.06 / 1.11 ns
+     - 0.98 / 1.01 ns
      - write bench
    * -
      - ss, 1.45 V, -40 C / 105 C
-     - 2.20 / 1.82 ns
+     - 1.96 / 1.68 ns
      - write bench
    * -
      - ff, 1.95 V, -40 C / 105 C
-     - 0.82 / 0.86 ns
+     - 0.69 / 0.77 ns
      - write bench
    * -
      - sf, 1.45 V, -40 C / 105 C
-     - 2.66 / 1.81 ns
+     - 2.46 / 1.66 ns
      - write bench
    * -
      - fs, 1.45 V, -40 C / 105 C
-     - 1.83 / 1.62 ns
+     - 1.73 / 1.52 ns
      - write bench
 
 The control's pulses come from the rising clock edge through the kit's delay
@@ -169,33 +175,103 @@ control and swing reference divided over the 16 columns:
      - ss, 105 C
      - ff, 105 C
    * - Global write lines
-     - 200
-     - 161
-     - 268
+     - 202
+     - 162
+     - 269
    * - Local lines and receiver
-     - 81
-     - 44
-     - 102
+     - 70
+     - 45
+     - 92
    * - VSSL and VSSR rails
-     - 51
-     - 36
-     - 71
+     - 53
+     - 35
+     - 74
    * - Control
-     - 170
-     - 112
-     - 227
+     - 223
+     - 148
+     - 291
    * - Swing reference
      - 21
      - 13
      - 32
    * - Total
-     - 523
-     - 365
-     - 700
+     - 568
+     - 402
+     - 757
 
-At tt a low-swing write at code 5 takes 53.6% of a full-swing write
-(write_modes bench). The locked energy row is judged at the calibrated code,
+These come from the whole CI run of 2026-12-23 00:20. The control's share
+includes the WL_WR and BIASEN loads of all 16 columns. At tt a low-swing write
+at code 5 takes 55.1% of a full-swing write (write_modes bench, same run). The locked energy row is judged at the calibrated code,
 whose bench is not built yet.
+
+Minimum swing
+-------------
+
+The figures in this section and the next come from the whole CI run of
+2026-12-23 00:20 on a clean clone, on the schematic.
+
+The lowest global swing that still writes a cell with the assist on is found
+by bisection on VG, with the control's own pulse timing at each corner and
+sample (scripts/minswing.py). The swing is the far-end line level as WL_WR
+rises through 50%. At VG = 0 the data line already sits about 20 mV up, by
+coupling from the data switch's gate, and where the rail tilt alone then
+writes the cell, that level is the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition, 1.45 V
+     - Write 1, mean / sigma
+     - Write 0, mean / sigma
+   * - sf, -40 C
+     - 28.2 / 8.6 mV
+     - 27.9 / 7.6 mV
+   * - sf, 105 C
+     - 50.3 / 10.1 mV
+     - 52.5 / 9.8 mV
+   * - fs, -40 C
+     - 71.7 / 14.1 mV
+     - 74.3 / 11.3 mV
+   * - fs, 105 C
+     - 77.1 / 12.0 mV
+     - 77.8 / 10.7 mV
+
+These are 30-sample schematic Monte Carlo runs (whole CI run of 2026-12-23 00:20). The worst mean plus
+4.5 times the worst sigma is 140.7 mV for a write of 1 and 128.8 mV for a
+write of 0, against 300 mV. The receiver's offset sigma is 10.7 mV at sf
+and 10.3 mV at fs (lwr_offset bench, 30 samples). The document on the
+minimum-swing spread gives the split by device group that led to the
+receiver's header.
+
+Swing reference
+---------------
+
+The swing reference sets VG so that a replica of the column's follower and
+data switch sits at the tap (CODE + 2) x VBP / 2. The benches take the
+far-end line at WL_WR's 50% point, from the real control, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Line level against its tap, every code, 1.45 and 1.95 V
+     - at most 10 mV
+     - 5.5 mV at ff, 1.45 V to 147.9 mV at ss, 1.95 V (38.4 and 55.3 mV at tt)
+   * - Droop over back-to-back writes at code 7
+     - at most 25 mV
+     - 3.3 to 5.4 mV, 35.8 mV at ss
+   * - VG settled after CE rises, codes 7 and 0
+     - at most 400 ns
+     - 1.60 us at tt, 2.89 us at ss, 1.52 us at ff, 0.66 us at sf and 2.49 us at fs
+   * - Phase margin, every code, boost off and held on
+     - at least 60 degrees
+     - 64.9 degrees (tt, code 0, boost held on)
+
+The line is off its tap because WL_WR opens 0.7 to 4.2 ns after DRVEN over
+the corners and supplies, while the follower's line is still charging. These
+rows are open and listed in signoff/pending.
 
 Function
 --------
@@ -203,7 +279,7 @@ Function
 The whole macro at code 5 with ASSIST on, after a full-swing preset pass,
 wrote the checkerboard to all 16 words, read them, then did the same with the
 inverse: 512 of 512 bits at tt, ss, ff, sf and fs (the ``macro`` runs of the
-same CI run, 28 to 34 minutes each).
+whole CI run of 2026-12-23 00:20, 28 to 36 minutes each).
 
 Use
 ---
@@ -211,9 +287,11 @@ Use
 Hold CE low while the supply comes up, for at least one rising edge of CLK,
 which clears the wake counter. The cells hold no defined data until they are
 written. The first 16 cycles after CE is captured high write at full swing, so that a write on the same edge that raises CE is
-safe. Note that the swing reference takes longer than those 16 cycles to settle
-(3.6 us at tt, 8.3 us at ss, run ``swing_wake``), so low-swing writes must not
-start before that time has passed. This is an open item.
+safe. Note that the swing reference takes longer than those 16 cycles to settle,
+even with its wake boost (1.60 us at tt, 2.89 us at ss, run ``swing_wake``), so low-swing writes
+must not start before that time has passed. After power-up with CE rising
+with the supply the boost does not fire, and VG needs 2.6 us after the ramp at tt and does not settle within the bench's window at ss, sf and fs (run
+``swing_startup``). Both are open items.
 
 Change CODE only between writes. After a change, VG settles within the loop's
 response, which is the wake time above at the worst case.

@@ -209,8 +209,8 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - Rows ``swing_levels`` and ``swing_droop``, now at every corner. Done:
        both take the far-end line as WL_WR rises through 50%, and the
        minimum-swing search takes its level there too. Sampled there, the
-       line is far off its tap (R10), and the droop misses at ss (45.3 mV),
-       both listed in signoff/pending.
+       line is far off its tap (R10), and the droop misses at ss (35.8 mV in
+       the whole CI run of 2026-12-23 00:20), both listed in signoff/pending.
    * - R9
      - The minimum swing misses its goal at fs, with a sigma four times the
        receiver's offset sigma.
@@ -222,10 +222,9 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        each corner and sample. A PMOS header gated by WL_WR keeps the
        receiver's pair off while the mux is open, and the pair is W 2, L 0.3.
      - Locked rows ``min_swing_*`` and their mirror. Met: 30 samples at each of
-       sf and fs at both temperature ends gave goals of 137.9 mV (write 1)
-       and 124.2 mV (write 0) against 300 mV in review runs of the header
-       (signoff sim minswing, 2026-12-22). The offset row holds at 9.9 mV (sf)
-       and 9.7 mV (fs), 12 samples.
+       sf and fs at both temperature ends gave goals of 140.7 mV (write 1)
+       and 128.8 mV (write 0) against 300 mV, and the offset row holds at
+       10.7 mV (sf) and 10.3 mV (fs), in the whole CI run of 2026-12-23 00:20.
    * - R10
      - VG needs 3.6 us to settle after standby, and the line level is 15 to
        26 mV off its tap at ff, sf and fs.
@@ -235,8 +234,8 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        ss no VG gives code 7 by then.
      - Rows ``swing_wake``, ``swing_startup`` and ``swing_levels`` at every
        corner. Open, listed in signoff/pending: VG needs 1.60 us at tt and
-       2.89 us at ss after CE rises, and the line is up to 166 mV off its tap
-       (runs of 2026-12-22). The boost ends by itself (row
+       2.89 us at ss after CE rises, and the line is up to 147.9 mV off its
+       tap (ss, 1.95 V), in the whole CI run of 2026-12-23 00:20. The boost ends by itself (row
        ``swing_wake_boost_off``) and the phase margin stays at 64.9 degrees
        or more with the boost held on.
    * - R11

@@ -7,7 +7,9 @@ bit-lines, and a non-strobed local write receiver (NS-LWR) in each column's
 assist cell restores full swing on the short local bit-lines. During a write,
 the column's VSSL and VSSR rails move to +100 and -100 mV with the data, which
 tilts the receiver towards the right decision and gives the written cell VSS
-raising and a negative bit-line. The swing is set by a code (VSW = (CODE + 2) x
+raising and a negative bit-line. A PMOS header, off while WL_WR is high,
+keeps the receiver from fighting the write mux, so the falling WL_WR starts
+its regeneration. The swing is set by a code (VSW = (CODE + 2) x
 50 mV), which a calibration state machine chooses at start-up. The technique
 follows Sharma et al., "Ultra Low Power Litho Friendly Local Assist Circuitry
 For Variability Resilient 8T SRAM", sections II and III.
@@ -36,40 +38,43 @@ For Variability Resilient 8T SRAM", sections II and III.
 ## Results
 
 Every figure below is schematic (no layout is drawn yet, no model is built),
-and the last column names its run. All come from the whole CI run of 2026-12-22 20:03
-on a clean clone, which took 43 minutes on 8 cores.
+and the last column names its run. All come from the whole CI run of 2026-12-23 00:20
+on a clean clone, which took 56 minutes on 8 cores.
 
 | Row | Limit | Result | Where | Status | Run, view |
 |---|---|---|---|---|---|
-| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 | tt | met | whole CI run of 2026-12-22 20:03, schematic |
-| The same at every corner | 512 | 512 at every corner | all five | met | whole CI run of 2026-12-22 20:03, schematic |
-| Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 2.62 ns | sf, 1.45 V, -40 C (1.17 and 1.45 ns at ss, -40 and 105 C) | met | whole CI run of 2026-12-22 20:03, schematic |
-| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.66 ns | sf, -40 C (0.82 to 2.20 ns elsewhere) | met | whole CI run of 2026-12-22 20:03, schematic |
-| NS-LWR offset sigma, bias on | at most 20 mV | 13.1 mV | sf (12.1 mV at fs), 30 samples | met | whole CI run of 2026-12-22 20:03, schematic |
-| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 407.1 mV (worst mean 217.6 plus 4.5 x worst sigma 42.1, both at fs) | fs, -40 C alone: 357 mV, 30 samples | missed, listed | whole CI run of 2026-12-22 20:03, schematic |
-| Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-22 20:03, schematic |
+| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 | tt | met | whole CI run of 2026-12-23 00:20, schematic |
+| The same at every corner | 512 | 512 at every corner | all five | met | whole CI run of 2026-12-23 00:20, schematic |
+| Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 2.62 ns | sf, 1.45 V, -40 C (1.35 and 1.44 ns at ss, -40 and 105 C) | met | whole CI run of 2026-12-23 00:20, schematic |
+| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.46 ns | sf, -40 C (0.69 to 1.96 ns elsewhere) | met | whole CI run of 2026-12-23 00:20, schematic |
+| NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
+| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 140.7 mV (worst mean 77.1 at fs, 105 C, plus 4.5 x worst sigma 14.1 at fs, -40 C); writing 0, 128.8 mV | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
+| Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
 | Write energy at the calibrated code | at most 50% of full swing | not built | | listed | not run |
 | Supply power, 40 MHz, writes and reads | at most 0.6 mW | not built | | listed | not run |
-| Standby leakage, stretch | at most 2 uA | 2.21 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-22 20:03, schematic |
-| Swing loop phase margin, lowest code | at least 60 degrees | 73.0 degrees | ff, code 0 | met | whole CI run of 2026-12-22 20:03, schematic |
+| Standby leakage, stretch | at most 2 uA | 2.22 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-23 00:20, schematic |
+| Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 64.9 degrees | tt, code 0, boost held on | met | whole CI run of 2026-12-23 00:20, schematic |
 | Model against transistors, calibration logic | | not built | | listed | not run |
 
 Design-review runs of the project's own:
 
 | Case | Figure | Result | Status | Run, view |
 |---|---|---|---|---|
-| Back-to-back writes at code 7 | swing droop, at most 25 mV | 2.6 mV at tt | met | whole CI run of 2026-12-22 20:03, schematic |
-| Absolute taps | line error, at most 10 mV | 6.2 and 7.2 mV at tt, 26.3 mV at ff | missed at ff, sf, fs, listed | whole CI run of 2026-12-22 20:03, schematic |
-| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -6.9 mV, settles at 102.3 mV (tt) | met | whole CI run of 2026-12-22 20:03, schematic |
-| ASSIST low | full-swing line, at least 1.3 V | 1.66 V, cell written (tt) | met | whole CI run of 2026-12-22 20:03, schematic |
-| Write energy split, code 5 | per bit | 523 fJ at tt, -40 C: global lines 200, local lines and receiver 81, rails 51, control 170, reference 21 | printed | whole CI run of 2026-12-22 20:03, schematic |
-| Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met | whole CI run of 2026-12-22 20:03, schematic |
-| LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.65 ns at ss, 30 samples | met | whole CI run of 2026-12-22 20:03, schematic |
-| LRBL below 300 mV before WL_RD, slack at mean minus 4.5 sigma | at least 0 | 0.25 ns or more, every corner and both temperature ends, 20 samples each | met | whole CI run of 2026-12-22 20:03, schematic |
-| A 1-read then a 0-read in one column, 15 neighbours opposite | 2 of 2 | 2 of 2 at every corner | met | whole CI run of 2026-12-22 20:03, schematic |
-| Recovery after standby | VG settled within 400 ns | 3.63 us at tt | missed, listed | whole CI run of 2026-12-22 20:03, schematic |
-| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-22 20:03, schematic |
-| WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 6.0%, the same 32 bits | missed, listed | whole CI run of 2026-12-22 20:03, schematic |
+| Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 3.3 to 5.4 mV, 35.8 mV at ss | missed at ss, listed | whole CI run of 2026-12-23 00:20, schematic |
+| Absolute taps, sampled at WL_WR | line error, at most 10 mV | 5.5 mV at ff, 1.45 V, up to 147.9 mV at ss, 1.95 V | missed at 9 of 10 conditions, listed | whole CI run of 2026-12-23 00:20, schematic |
+| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -6.9 mV, settles at 90.04 mV (tt) | met, 0.04 mV inside the limit | whole CI run of 2026-12-23 00:20, schematic |
+| ASSIST low | full-swing line, at least 1.3 V | 1.69 V, cell written (tt) | met | whole CI run of 2026-12-23 00:20, schematic |
+| Write energy split, code 5 | per bit | 568 fJ at tt, -40 C: global lines 202, local lines and receiver 70, rails 53, control 223, reference 21 | printed | whole CI run of 2026-12-23 00:20, schematic |
+| Local lines and receiver, the header's guard | at most 95 fJ per bit | 70.1 and 70.9 fJ at tt, -40 and 105 C; the planted header fault is caught | met | whole CI run of 2026-12-23 00:20, schematic |
+| Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
+| LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.67 ns at ss, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
+| LRBL below 300 mV before WL_RD, slack at mean minus 4.5 sigma | at least 0 | positive at every corner and both temperature ends, 20 samples each | met | whole CI run of 2026-12-23 00:20, schematic |
+| A 1-read then a 0-read in one column, 15 neighbours opposite | 2 of 2 | 2 of 2 at every corner | met | whole CI run of 2026-12-23 00:20, schematic |
+| Recovery after standby, with the wake boost | VG settled within 400 ns | 1.60 us at tt, 0.66 to 2.89 us elsewhere | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
+| Wake boost ended after settling | at most 1% above the normal bias | 0.002% or less | met | whole CI run of 2026-12-23 00:20, schematic |
+| Start-up with CE rising with the supply | VG settled within 400 ns | not settled in the bench's window at ss, sf and fs | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
+| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-23 00:20, schematic |
+| WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 3.8%, the same 32 bits | met | whole CI run of 2026-12-23 00:20, schematic |
 
 ## Quick start
 
