@@ -172,6 +172,76 @@ the gap is in the iterations per point and in the time per iteration, which
 falls only with fewer transistors in the control's drivers and in the column
 periphery.
 
+Minimum-swing timing deck
+-------------------------
+
+The minimum-swing search now first runs a timing deck with the control,
+decoder and one column, which makes a sample cost 28 s against 14 s for the
+fixed-pulse deck before it (whole CI runs of 2026-12-23 00:20 and 2026-12-22
+20:03). The timing deck first ran to 14 ns and waited for the cell to flip. It
+now stops at 11 ns, after WWL, since only the pulse edges are used. Profile of
+one write at tt, 1.8 V, 25 C (``rusage all``, two runs side by side on
+2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing deck
+     - Accepted points
+     - Rejected points
+     - Iterations per point
+     - Load time
+     - Analysis time
+   * - to 14 ns, before
+     - 335
+     - 34
+     - 3.99
+     - 7.63 s
+     - 12.44 s
+   * - to 11 ns, after
+     - 275
+     - 34
+     - 4.20
+     - 7.15 s
+     - 11.53 s
+
+Both decks hold one cycle, so the figures are per cycle. The saving is the
+idle time after WWL, about 7% of the deck.
+
+Droop bench
+-----------
+
+The droop bench now holds the control, decoder and write path, so that it can
+sample at WL_WR. To keep its time down it writes 8 times back to back in
+place of 16. Profile at tt, 1.8 V, 25 C (``rusage all``): 16 writes in a run
+of 2026-12-23 on a patched copy, 8 writes in the whole CI run of 2026-12-23
+01:31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Writes
+     - Accepted points per cycle
+     - Rejected points per cycle
+     - Iterations per point
+     - Load time
+     - Analysis time
+   * - 16, before
+     - 355
+     - 55
+     - 4.48
+     - 263 s
+     - 458 s
+   * - 8, after
+     - 356
+     - 55
+     - 4.47
+     - 125 s
+     - 223 s
+
+The cost per cycle is the same, so halving the writes halves the run. Both
+gave 5.43 mV at tt, because the largest change came within the first 8
+writes there.
 Solver tolerance
 ----------------
 

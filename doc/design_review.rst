@@ -152,7 +152,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - A control whose pulses come from the clock edges and a few kit delay
        cells, a 2 ns print step and a tolerance chosen on WL_WR.
      - Rows ``function_typical`` and ``function_corners`` in every CI run,
-       the ``macro_tolerance`` rows, and the profile in doc/cpu_time.rst.
+       the ``macro_tolerance`` rows, and the profile in CPU time, Whole-macro run.
        Met: 512 of 512 bits at every corner in the whole CI run of 2026-12-22 20:03, 28 to 34 minutes per run beside the other runs. The 15-minute budget is missed and listed (macro-run-time), and the WL_WR width at trtol=2 is 6.0% off trtol=1 against 5%, listed, with the same 32 bits read.
    * - R2
      - LRBL, precharged through an NMOS, came back only to about 0.7 V at ss,
@@ -281,7 +281,7 @@ cases below are what the reviewer showed.
      - moderate
      - The timing deck stops at 11 ns, after WWL, and no longer waits for the
        cell to flip.
-     - CPU time in doc/cpu_time.rst.
+     - CPU time, Minimum-swing timing deck.
    * - H3
      - At fs, -40 C LWBL reaches 90% of VDD 0.76 to 0.92 ns after WL_WR falls,
        against the plan's 0.6 ns, and WWL rises at 0.63 ns. The write still

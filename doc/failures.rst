@@ -255,7 +255,7 @@ Whole-macro run time (missed, third attempt)
    rising clock edge. At the default trtol the run would need about 95 points
    a cycle, but WL_WR then drifts by up to 60%. The function rows are now met
    in CI at every corner, and the budget stays listed under macro-run-time
-   with its profile in doc/cpu_time.rst.
+   with its profile in CPU time, Whole-macro run.
 
 Sixteen bits lost at sf at trtol=3
    With WL_WR widened, the whole-macro run at sf and trtol=3 read 496 of 512
@@ -423,6 +423,27 @@ Cell written with no swing
    sf, -40 C about 12 of 30 samples sit at this floor, so the sigma there is
    understated (a review run with the lines drained through 5 kohm gave 10.2
    against 7.35 mV), while the goal is set by fs.
+
+Write path without the other columns' control loads
+   The write path fixture carried one slice's load on WL_WR and BIASEN, not
+   the 15 other columns', and the lumped 112 fF on WL_WR in the other benches
+   predated the header, which nearly doubles each column's gate load there.
+   Found in the review of the header. Fix: 145 fF on WL_WR and 122 fF on
+   BIASEN for 15 columns (155 fF on WL_WR for 16 in the control bench). At tt,
+   -40 C the control's share of a write rose from about 170 to 223 fJ per bit
+   (whole CI run of 2026-12-23 00:20), and the code-0 line after a full-swing
+   write fell to 90.04 mV against at least 90 mV.
+
+Search edges faster than the control's
+   The search deck ramped each pulse over the timing deck's 10 to 90% time, so
+   its edges came out about 20% faster than the control's (WL_WR falling 0.083
+   against 0.100 ns at fs, -40 C). Found in the review. Fix: each ramp lasts
+   1.25 times the measured edge.
+
+Timing deck run past its last edge
+   The first timing deck ran to 14 ns and waited for the cell to flip, although
+   only the pulse edges are used. Fix: it stops at 11 ns, after WWL. The
+   profile is in CPU time, Minimum-swing timing deck.
 
 Measurement scripts
 -------------------

@@ -112,7 +112,7 @@ CE, WE, A, D, FULL and ASSIST are captured at the rising edge of CLK and hold
 for the whole cycle. After CE is captured high following standby, the first 16
 cycles write at full swing while the swing reference recovers. CODE must not
 change during a write, and a new code is valid once VG has settled (see
-doc/datasheet.rst).
+the datasheet, Use).
 
 ## Layout of the repository
 
