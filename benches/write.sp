@@ -38,12 +38,15 @@ va1 a1 0 0
 va2 a2 0 0
 va3 a3 0 0
 
-* write 1, then write 0
-vd d_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* write 0 at full swing, then write 1 and write 0 at the code
+* The full-swing write leaves every global line at VSS through its return, so
+* the low-swing writes start from the lines' level in use. An .ic on the lines
+* sends the operating point into gmin stepping.
+vd d_source 0 pwl(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
 rd d_source d 100
 vassist assist_source 0 {vdd}
 rassist assist_source assist 100
-vfull full_source 0 0
+vfull full_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rfull full_source full 100
 
 * the write path under test
@@ -67,7 +70,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .option trtol=2
 
 .control
-tran 0.1n 56n
+tran 0.1n 81n
 let half = v(vdd)[0] / 2
 
 * write time, WL_WR at 50% to the storage nodes crossing, both directions
@@ -77,9 +80,9 @@ let wlwr_one = -1
 let flip_one = -1
 let wlwr_zero = -1
 let flip_zero = -1
-meas tran wlwr_one when v(xpath.wlwr)=$&half rise=1
+meas tran wlwr_one when v(xpath.wlwr)=$&half rise=2
 meas tran flip_one when v(xpath.xslice.xcell0.q)=v(xpath.xslice.xcell0.qb) cross=1
-meas tran wlwr_zero when v(xpath.wlwr)=$&half rise=2
+meas tran wlwr_zero when v(xpath.wlwr)=$&half rise=3
 meas tran flip_zero when v(xpath.xslice.xcell0.q)=v(xpath.xslice.xcell0.qb) cross=2
 if wlwr_one lt 0 or flip_one lt 0 or wlwr_zero lt 0 or flip_zero lt 0
   echo "write: a WL_WR edge or a cell flip is missing"
@@ -101,11 +104,11 @@ let p_array = -v(vdd_array) * i(vdd_array)
 let p_bias = -v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
 let p_control = -v(vdd_control) * i(vdd_control)
 let p_reference = -v(vdd_reference) * i(vdd_reference)
-meas tran e_driver integ p_driver from=5n to=55n
-meas tran e_array integ p_array from=5n to=55n
-meas tran e_bias integ p_bias from=5n to=55n
-meas tran e_control integ p_control from=5n to=55n
-meas tran e_reference integ p_reference from=5n to=55n
+meas tran e_driver integ p_driver from=30n to=80n
+meas tran e_array integ p_array from=30n to=80n
+meas tran e_bias integ p_bias from=30n to=80n
+meas tran e_control integ p_control from=30n to=80n
+meas tran e_reference integ p_reference from=30n to=80n
 let e_global_fj = e_driver / 32 * 1e15
 let e_local_fj = e_array / 2 * 1e15
 let e_rails_fj = e_bias / 2 * 1e15

@@ -38,15 +38,18 @@ va1 a1 0 0
 va2 a2 0 0
 va3 a3 0 0
 
+* every sequence starts with a write of 0 at full swing, whose return leaves
+* every global line at VSS (an .ic on the lines sends the operating point into
+* gmin stepping)
 * sequence 0, code 5: write 1, write 0, write 1 with ASSIST low, write 1 again
 * sequence 1, code 0: write 1 at full swing, then write 1 at low swing
 * sequence 2: write 1 and write 0 at full swing, for the energy reference
-* D returns to 1 at 45 ns in sequence 2 as well, so that both energies see the same input
-vd d_source 0 pwl(0 {vdd} 20n {vdd} 20.1n {(sequence == 1 ? 1 : 0)*vdd} 45n {(sequence == 1 ? 1 : 0)*vdd} 45.1n {vdd})
+* D returns to 1 at 70 ns in sequence 2 as well, so that both energies see the same input
+vd d_source 0 pwl(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n {(sequence == 1 ? 1 : 0)*vdd} 70n {(sequence == 1 ? 1 : 0)*vdd} 70.1n {vdd})
 rd d_source d 100
-vassist assist_source 0 pwl(0 {vdd} 45n {vdd} 45.1n {(sequence == 0 ? 0 : 1)*vdd} 70n {(sequence == 0 ? 0 : 1)*vdd} 70.1n {vdd})
+vassist assist_source 0 pwl(0 {vdd} 70n {vdd} 70.1n {(sequence == 0 ? 0 : 1)*vdd} 95n {(sequence == 0 ? 0 : 1)*vdd} 95.1n {vdd})
 rassist assist_source assist 100
-vfull full_source 0 pwl(0 {(sequence >= 1 ? 1 : 0)*vdd} 20n {(sequence >= 1 ? 1 : 0)*vdd} 20.1n {(sequence == 2 ? 1 : 0)*vdd})
+vfull full_source 0 pwl(0 {vdd} 20n {vdd} 20.1n {(sequence >= 1 ? 1 : 0)*vdd} 45n {(sequence >= 1 ? 1 : 0)*vdd} 45.1n {(sequence == 2 ? 1 : 0)*vdd})
 rfull full_source full 100
 
 * the write path under test
@@ -66,9 +69,9 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 
 .control
 * sequence 0 at code 5: low-swing writes, ASSIST low, low swing after full swing
-tran 0.1n 106n
+tran 0.1n 131n
 let last = length(time) - 1
-if time[last] lt 105e-9
+if time[last] lt 130e-9
   echo "write_modes: sequence 0 stopped at $&time[last] s"
   quit 1
 end
@@ -78,23 +81,23 @@ let half = v(vdd)[0] / 2
 * the drivers, control and reference serve 16 bits, the slice and its rails one
 let p_low_shared = -v(vdd_driver) * i(vdd_driver) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
 let p_low_column = -v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
-meas tran e_low_shared integ p_low_shared from=5n to=55n
-meas tran e_low_column integ p_low_column from=5n to=55n
+meas tran e_low_shared integ p_low_shared from=30n to=80n
+meas tran e_low_column integ p_low_column from=30n to=80n
 let e_low_fj = (e_low_shared / 32 + e_low_column / 2) * 1e15
 set energy_low = "$&e_low_fj"
 echo "energy_low_fj = $&e_low_fj"
 
-* The write at 55 ns sets a cell that holds 0, at full swing because ASSIST
+* The write at 80 ns sets a cell that holds 0, at full swing because ASSIST
 * is low. The 0 from the write at 30 ns is checked as well, so that a cell
 * that already holds 1 cannot pass.
 let wlwr_assist_off = -1
 let swing_assist_off = -1
 let q_before_assist_off = -1
 let q_assist_off = -1
-meas tran wlwr_assist_off when v(xpath.wlwr)=$&half rise=3
+meas tran wlwr_assist_off when v(xpath.wlwr)=$&half rise=4
 meas tran swing_assist_off find v(xpath.gwbl0) at=wlwr_assist_off
-meas tran q_before_assist_off find v(xpath.xslice.xcell0.q) at=54n
-meas tran q_assist_off find v(xpath.xslice.xcell0.q) at=79n
+meas tran q_before_assist_off find v(xpath.xslice.xcell0.q) at=79n
+meas tran q_assist_off find v(xpath.xslice.xcell0.q) at=104n
 if wlwr_assist_off lt 0
   echo "write_modes: no WL_WR pulse in the ASSIST-low write"
   quit 1
@@ -113,9 +116,9 @@ let drven_after_full = -1
 let wlwr_after_full = -1
 let start_after_full = -1
 let line_after_full = -1
-meas tran drven_after_full when v(xpath.drven)=$&half rise=4
+meas tran drven_after_full when v(xpath.drven)=$&half rise=5
 meas tran start_after_full find v(xpath.gwbl0) at=drven_after_full
-meas tran wlwr_after_full when v(xpath.wlwr)=$&half rise=4
+meas tran wlwr_after_full when v(xpath.wlwr)=$&half rise=5
 meas tran line_after_full find v(xpath.gwbl0) at=wlwr_after_full
 if drven_after_full lt 0
   echo "write_modes: no DRVEN pulse in the write after ASSIST low"
@@ -133,18 +136,30 @@ echo "line_after_full_mv = $&line_after_full_mv"
 * sequence 2: full-swing writes for the energy reference
 alterparam sequence = 2
 reset
-tran 0.1n 56n
+tran 0.1n 81n
 let last = length(time) - 1
-if time[last] lt 55e-9
+if time[last] lt 80e-9
   echo "write_modes: sequence 2 stopped at $&time[last] s"
   quit 1
 end
 let p_full_shared = -v(vdd_driver) * i(vdd_driver) - v(vdd_control) * i(vdd_control) - v(vdd_reference) * i(vdd_reference)
 let p_full_column = -v(vdd_array) * i(vdd_array) - v(vdd_bias) * i(vdd_bias) - v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
-meas tran e_full_shared integ p_full_shared from=5n to=55n
-meas tran e_full_column integ p_full_column from=5n to=55n
+meas tran e_full_shared integ p_full_shared from=30n to=80n
+meas tran e_full_column integ p_full_column from=30n to=80n
 let e_full_fj = (e_full_shared / 32 + e_full_column / 2) * 1e15
 echo "energy_full_fj = $&e_full_fj"
+
+* compare the drivers' share with C x VDD^2 of one lumped 330 fF line
+* Each full-swing write charges one line of its pair from VSS to VDD, so the
+* drivers' energy per bit cannot be less than that.
+let p_full_driver = -v(vdd_driver) * i(vdd_driver)
+meas tran e_full_driver integ p_full_driver from=30n to=80n
+let e_full_global_fj = e_full_driver / 32 * 1e15
+let line_cv2_fj = 330e-15 * v(vdd)[0] * v(vdd)[0] * 1e15
+let line_excess_fj = e_full_global_fj - line_cv2_fj
+echo "energy_full_global_fj = $&e_full_global_fj"
+echo "line_cv2_fj = $&line_cv2_fj"
+echo "full_line_energy_excess_fj = $&line_excess_fj"
 let ratio = $energy_low / e_full_fj * 100
 echo "write_ratio_code5_pct = $&ratio"
 
@@ -152,9 +167,9 @@ echo "write_ratio_code5_pct = $&ratio"
 alterparam sequence = 1
 alterparam code = 0
 reset
-tran 0.1n 56n
+tran 0.1n 81n
 let last = length(time) - 1
-if time[last] lt 55e-9
+if time[last] lt 80e-9
   echo "write_modes: sequence 1 stopped at $&time[last] s"
   quit 1
 end
@@ -163,9 +178,9 @@ let drven_low = -1
 let wlwr_low = -1
 let start_low = -1
 let line_low = -1
-meas tran drven_low when v(xpath.drven)=$&half rise=2
+meas tran drven_low when v(xpath.drven)=$&half rise=3
 meas tran start_low find v(xpath.gwbl0) at=drven_low
-meas tran wlwr_low when v(xpath.wlwr)=$&half rise=2
+meas tran wlwr_low when v(xpath.wlwr)=$&half rise=3
 meas tran line_low find v(xpath.gwbl0) at=wlwr_low
 if drven_low lt 0
   echo "write_modes: no DRVEN pulse in the low-swing write at code 0"
