@@ -30,7 +30,7 @@ ra3 a3_source a3 100
 
 .include spice/control.spice
 xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq biasen rz wlwr wlrd
-+ pchl rden pchgb sae vdd 0 control
++ pchl rden pchgb sae ceq vdd 0 control
 
 * load the outputs with the macro's estimated loads
 cwlwr wlwr 0 155f

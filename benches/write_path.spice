@@ -18,7 +18,7 @@ cgwblbf gwblb 0 165f
 
 * control, decoder and data flip-flops
 xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq biasen rz
-+ wlwr wlrd pchl rden pchgb sae vdd_control 0 control
++ wlwr wlrd pchl rden pchgb sae ceq vdd_control 0 control
 xdecoder aq0 aq1 aq2 aq3 wen ren wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd_control 0 row_decoder
 cwwl0 wwl0 0 25f
@@ -55,7 +55,7 @@ cwwl15 wwl15 0 25f
 crwl15 rwl15 0 25f
 
 * swing reference and the 16 write drivers, all writing the same data
-xreference ce code2 code1 code0 vbp vg vdd_reference 0 swing_reference
+xreference ceq code2 code1 code0 vbp vg vdd_reference 0 swing_reference
 xline0 clk d drven fullq rz vg gwbl0 gwblb0 dq0 vdd_driver vdd_control driver_line
 xline1 clk d drven fullq rz vg gwbl1 gwblb1 dq1 vdd_driver vdd_control driver_line
 xline2 clk d drven fullq rz vg gwbl2 gwblb2 dq2 vdd_driver vdd_control driver_line

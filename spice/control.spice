@@ -1,7 +1,7 @@
 * control
 
 .subckt control CLK CE WE FULL ASSIST A0 A1 A2 A3 AQ0 AQ1 AQ2 AQ3 WEN REN DRVEN FULLQ
-+ BIASEN RZ WLWR WLRD PCHL RDEN PCHGB SAE VDD VSS
++ BIASEN RZ WLWR WLRD PCHL RDEN PCHGB SAE CEQ VDD VSS
 
 * buffer the clock, clkbuf_8 for 13 flops, two latches and the RZ gate
 xclock CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_8
@@ -11,6 +11,11 @@ xce clock CE VSS VSS VDD VDD ce_q sky130_fd_sc_hd__dfxtp_1
 xwe clock WE VSS VSS VDD VDD we_q sky130_fd_sc_hd__dfxtp_1
 xfull clock FULL VSS VSS VDD VDD full_q sky130_fd_sc_hd__dfxtp_1
 xassist clock ASSIST VSS VSS VDD VDD assist_q sky130_fd_sc_hd__dfxtp_1
+
+* drive the swing reference from the captured CE
+* The reference must never see the CE pin, which may fall between two edges
+* at which it is high and would discharge VG with no wake window to follow.
+xceq ce_q VSS VSS VDD VDD CEQ sky130_fd_sc_hd__buf_2
 
 * capture the address, dfxtp_2 for the 25 fF decoder inputs
 xaddress0 clock A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_2

@@ -7,12 +7,12 @@
 
 * timing and address capture
 xcontrol CLK CE WE FULL ASSIST A0 A1 A2 A3 AQ0 AQ1 AQ2 AQ3 WEN REN DRVEN FULLQ BIASEN RZ
-+ WLWR WLRD PCHL RDEN PCHGB SAE VDD VSS control
++ WLWR WLRD PCHL RDEN PCHGB SAE CEQ VDD VSS control
 xdecoder AQ0 AQ1 AQ2 AQ3 WEN REN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS row_decoder
 
 * write swing
-xreference CE CODE2 CODE1 CODE0 VBP VG VDD VSS swing_reference
+xreference CEQ CODE2 CODE1 CODE0 VBP VG VDD VSS swing_reference
 
 * columns
 xcolumn0 CLK D0 Q0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
