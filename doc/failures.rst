@@ -359,6 +359,18 @@ Print step capping the time step
 Benches
 -------
 
+Write benches with their global lines high
+   The write and write_modes benches gave the global lines no initial level,
+   so the operating point left them near VDD through the off pull-up PMOS, as
+   in the first write bench. The full-swing write then drew about 1.03 pJ per
+   bit, less than the 1.07 pJ that C x VDD^2 of one 330 fF line takes, and the
+   ratio at code 5 read 55.1%. An .ic on the 64 line nodes kept the operating
+   point in gmin stepping for 14 minutes before the run was stopped. Fix: every
+   sequence starts with a full-swing write of 0, whose return leaves every line
+   at VSS. The drivers now draw 1212.5 fJ per bit of a full-swing write against
+   1069.2 fJ, a write at code 5 takes 712 fJ per bit at tt, -40 C, and the ratio
+   at code 5 is 46.4% (signoff sim write and write_modes at tt, 2026-12-23).
+
 Minimum-swing search that passed an unwritten cell
    The minswing bench started its figure at 0 and updated it only when a step
    wrote the cell, so a cell that no step wrote printed 0 mV, and its top of
