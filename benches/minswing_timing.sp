@@ -13,6 +13,10 @@ vbn vbn 0 {-vbias}
 vg vg_source 0 {vdd}
 rg vg_source vg 100
 
+* WWL level at which the run stops, read back in the control block
+vwwl_stop wwl_stop 0 {0.95*vdd}
+rwwl_stop wwl_stop 0 1k
+
 * a write of 1 into row 0 at the rising edge at 1 ns
 vclk clk_source 0 pwl(0 0 1n 0 1.1n {vdd})
 rclk clk_source clk 100
@@ -56,10 +60,14 @@ xothers wlwr drven fullq rz biasen pchl rden wlrd pchgb sae
 + v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
 
 * trtol=2 as in the macro bench
-.option trtol=2
+.option trtol=2 klu
 
 .control
 save v(vdd) v(clk) v(drven) v(biasen) v(wlwr) v(wwl0)
+
+* stop once WWL is up, since only the pulse edges are used
+let wwl_stop = @vwwl_stop[dc]
+stop when v(wwl0) > $&wwl_stop
 tran 50p 11n
 rusage time
 
@@ -121,6 +129,7 @@ let edge_biasen_ns = edges[1] * 1e9
 let edge_open_ns = edges[2] * 1e9
 let edge_close_ns = edges[3] * 1e9
 let edge_wwl_ns = edges[4] * 1e9
+echo "supply_v = $&high"
 echo "drven_ns = $&drven_ns"
 echo "biasen_ns = $&biasen_ns"
 echo "open_ns = $&open_ns"
