@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Minimum write swing under the control's own pulse timing."""
+"""Minimum write swing under the control's own pulse timing, at two supplies."""
 
+import math
 import os
 import re
 import subprocess
@@ -14,9 +15,17 @@ SEARCH_DECK = os.path.join(ROOT, "benches", "minswing.sp")
 TIMES = ["drven_ns", "biasen_ns", "open_ns", "close_ns", "wwl_ns"]
 EDGES = ["edge_drven_ns", "edge_biasen_ns", "edge_open_ns", "edge_close_ns", "edge_wwl_ns"]
 
+# figures of the search deck, in mV
+SWINGS = ["vmin_mv", "vmin_mirror_mv"]
+SEARCH = SWINGS + ["wlwr_fall_diff_mv", "wlwr_fall_diff_mirror_mv", "vg_mv", "vg_mirror_mv"]
+
 # the search deck starts its first edge at 0.5 ns and runs 4 ns past WWL
 FIRST_EDGE_NS = 0.5
 AFTER_WWL_NS = 4.0
+
+# top of the specified supply range, where the gates are fastest
+HIGH_SUPPLY = 1.95
+SUPPLY_TOLERANCE = 1e-3
 
 
 class MeasurementError(Exception):
@@ -34,7 +43,33 @@ def read_figures(text, names):
             values[name] = float(found[0])
         except ValueError:
             raise MeasurementError(f"{name} = {found[0]} is not a number")
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{name} = {found[0]} is not finite")
     return values
+
+
+def check_supply(printed, wanted, deck):
+    if abs(printed - wanted) > SUPPLY_TOLERANCE:
+        raise MeasurementError(f"{deck} ran at {printed} V, not at {wanted} V")
+
+
+def check_swings(figures, supply):
+    for name in SWINGS:
+        if not 0 < figures[name] < supply * 1000:
+            raise MeasurementError(f"{name} = {figures[name]} is not a line level at {supply} V")
+
+
+def high_name(name):
+    """The name of a figure taken at HIGH_SUPPLY: vmin_mirror_mv becomes vmin_high_mirror_mv."""
+    if name.endswith("_mirror_mv"):
+        return name[:-len("_mirror_mv")] + "_high_mirror_mv"
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_high_{unit}"
+
+
+def supply_difference(corner, high):
+    """Largest magnitude of the high-supply figure less the corner's, over both directions."""
+    return max(abs(high[name] - corner[name]) for name in SWINGS)
 
 
 def pulse_parameters(timing):
@@ -91,31 +126,54 @@ def simulate(directory, name, text):
     return result.stdout
 
 
+def search(directory, header, netlist, supply, extra, suffix):
+    """Timing and search decks at one supply; returns the timing and the search figures."""
+    # time the control's pulses at this supply
+    output = simulate(directory, "minswing_timing" + suffix,
+                      compose("minswing timing", header, netlist, TIMING_DECK, extra))
+    timing = read_figures(output, TIMES + EDGES + ["supply_v"])
+    check_supply(timing["supply_v"], supply, "the timing deck")
+    timing["wlwr_width_ns"] = timing["close_ns"] - timing["open_ns"]
+    timing["wlwr_to_wwl_ns"] = timing["wwl_ns"] - timing["close_ns"]
+
+    # search the lowest swing under that timing
+    output = simulate(directory, "minswing_search" + suffix,
+                      compose("minswing search", header, netlist, SEARCH_DECK,
+                              [*extra, *pulse_parameters(timing)]))
+    swings = read_figures(output, SEARCH + ["supply_v"])
+    check_supply(swings["supply_v"], supply, "the search deck")
+    check_swings(swings, supply)
+    return timing, swings
+
+
 def main():
     try:
         directory = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        corner_supply = float(os.environ["SIGNOFF_VDD"])
 
-        # time the control's pulses at this corner and sample
-        output = simulate(directory, "minswing_timing",
-                          compose("minswing timing", header, netlist, TIMING_DECK))
-        timing = read_figures(output, TIMES + EDGES)
-        for name in TIMES + EDGES:
-            print(f"{name} = {timing[name]:.4f}")
-        print(f"wlwr_width_ns = {timing['close_ns'] - timing['open_ns']:.4f}")
-        print(f"wlwr_to_wwl_ns = {timing['wwl_ns'] - timing['close_ns']:.4f}")
-
-        # search the lowest swing under that timing
-        output = simulate(directory, "minswing_search",
-                          compose("minswing search", header, netlist, SEARCH_DECK,
-                                  pulse_parameters(timing)))
-        swings = read_figures(output, ["vmin_mv", "vmin_mirror_mv"])
+        # search at the corner's supply from signoff's header, then again at the top
+        # of the range, where a later .param vdd overrides the header's
+        results = []
+        for supply, extra, suffix in [(corner_supply, [], ""),
+                                      (HIGH_SUPPLY, [f".param vdd={HIGH_SUPPLY}"], "_high")]:
+            timing, swings = search(directory, header, netlist, supply, extra, suffix)
+            for name, value in timing.items():
+                label = high_name(name) if suffix else name
+                print(f"{label} = {value:.4f}", flush=True)
+            results.append(swings)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"minswing: {error}", file=sys.stderr)
         return 1
-    print(f"vmin_mv = {swings['vmin_mv']:.2f}")
-    print(f"vmin_mirror_mv = {swings['vmin_mirror_mv']:.2f}")
+
+    # print both supplies and the worst shift between them
+    corner, high = results
+    for name in SEARCH:
+        print(f"{name} = {corner[name]:.2f}")
+    for name in SEARCH:
+        print(f"{high_name(name)} = {high[name]:.2f}")
+    print(f"vmin_supply_diff_mv = {supply_difference(corner, high):.2f}")
     return 0
 
 
