@@ -22,10 +22,18 @@ class BenchRun:
         # a deck bench logs to run.log, a command bench to command.log and its own decks' logs
         logs = sorted(glob.glob(os.path.join(folder, "build", "signoff", "**", "*.log"), recursive=True))
         self.log = "".join(open(path, errors="replace").read() for path in logs)
+        self.commands = "".join(open(path, errors="replace").read() for path in logs
+                                if os.path.basename(path) == "command.log")
 
     def figure(self, name):
         found = re.findall(rf"\b{name}=(-?[0-9.]+(?:e[-+]?[0-9]+)?)\b", self.output, re.I)
         assert len(found) == 1, f"{name} printed {len(found)} times:\n{self.output}"
+        return float(found[0])
+
+    def printed(self, name):
+        # signoff's summary line cuts a long list of figures, so read the command's own output
+        found = re.findall(rf"^{name} = (\S+)$", self.commands, re.M)
+        assert len(found) == 1, f"{name} printed {len(found)} times:\n{self.commands}"
         return float(found[0])
 
 
