@@ -208,6 +208,92 @@ one write at tt, 1.8 V, 25 C (``rusage all``, two runs side by side on
 Both decks hold one cycle, so the figures are per cycle. The saving is the
 idle time after WWL, about 7% of the deck.
 
+Minimum swing at two supplies
+-----------------------------
+
+The minimum-swing bench now runs its timing deck and its search at the
+corner's supply and again at 1.95 V, four decks per sample, and the search
+adds one settling run per direction. To pay for this, both decks use KLU, and
+the timing deck stops once WWL passes 95% of VDD instead of running to 11 ns.
+Neither change moved a figure: the timing deck's ten pulse times agree to five
+digits, and the search's swings are unchanged. The profile below is one
+timing deck at fs, 1.45 V, -40 C, sample 1 of signoff sim minswing at fs,
+2026-12-23, run by hand with ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing deck
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Analysis time
+     - Whole run
+   * - to 11 ns, sparse solver, before
+     - 258
+     - 23
+     - 1,191
+     - 35.0 s
+     - 44.8 s
+   * - to WWL, sparse solver
+     - 175
+     - 23
+     - 939
+     - 29.9 s
+     - 41.5 s
+   * - to WWL, KLU, after
+     - 175
+     - 23
+     - 944
+     - 16.7 s
+     - 28.9 s
+
+The CPU time of each deck of that sample, the lower of two runs made one after
+the other on 2026-12-23 on a machine that other work kept about 70% busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - timing, 1.45 V
+     - 30.8 s
+     - 17.2 s
+   * - search, 1.45 V
+     - 14.1 s
+     - 13.7 s
+   * - timing, 1.95 V
+     -
+     - 14.9 s
+   * - search, 1.95 V
+     -
+     - 12.0 s
+   * - one sample
+     - 44.9 s
+     - 57.8 s
+
+A sample therefore costs about 1.3 times what it did with one supply. Scaled
+from the 28 s of the CI run of 2026-12-23 00:20, a run should take about
+36 s, over the 30 s budget. In the 4-sample runs at fs, -40 C (signoff sim
+minswing at fs, 2026-12-23, two at a time beside other work) the CPU time per
+sample went from 81 to 114 s.
+
+Other savings were tried on the search decks of the 4-sample runs at fs and
+at sf, -40 C, and dropped because they moved the figure:
+
+- A 100 ps print step in the bisection moved the swings by up to 9.7 mV,
+  while 25 ps stayed within 2.3 mV of the present 50 ps.
+- Judging the cell 2 ns after WWL in place of 4 ns moved them at sf,
+  1.45 V by up to 8.3 mV (failure log, Late write decisions at sf, -40 C).
+- A bisection bracket taken from the corner's result would save at most two
+  of the twelve runs per direction at 1.95 V, and would have missed in every
+  sample, because the found VG moved by 127 mV or more with the present
+  control.
+
+The settling run uses a 0.2 ns print step and takes about 110 time points. Its
+figure is within 0.2 mV of a run with a 50 ps step.
+
 Droop bench
 -----------
 
@@ -242,6 +328,7 @@ of 2026-12-23 on a patched copy, 8 writes in the whole CI run of 2026-12-23
 The cost per cycle is the same, so halving the writes halves the run. Both
 gave 5.43 mV at tt, because the largest change came within the first 8
 writes there.
+
 Solver tolerance
 ----------------
 

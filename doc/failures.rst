@@ -445,6 +445,48 @@ Timing deck run past its last edge
    only the pulse edges are used. Fix: it stops at 11 ns, after WWL. The
    profile is in CPU time, Minimum-swing timing deck.
 
+Minimum swing that followed the gate speed
+   The minswing figure was the far-end GWBL level as WL_WR rose through 50%,
+   so it followed the control's timing as much as the code. At fs, -40 C
+   WL_WR falls 3.31 ns after DRVEN at 1.45 V but 1.44 ns after it at 1.95 V,
+   before the line has charged. Fix: the figure is the far-end level that the
+   found VG sets 10 ns after DRVEN with WL_WR held low, the difference between
+   GWBL and GWBLB as WL_WR falls is printed beside it, and each sample is
+   searched again at 1.95 V with the control timed at that supply. With the
+   present control (signoff sim minswing at fs and at sf, -40 C, 4 samples,
+   2026-12-23) the receiver takes about the same difference at fs, 35 to
+   76 mV at 1.45 V and 43 to 71 mV at 1.95 V, but the swing that it needs
+   rises from 84 to 144 mV to 232 to 282 mV. The shift is 139 to 148 mV at
+   fs and 160 to 173 mV at sf, against 50 mV (``min_swing_supply_diff``).
+   Open until the control holds WL_WR to the line's settling at 1.95 V.
+
+Follower line with no final level
+   A settling run of the search deck at VG = 0.7 V, fs, 1.45 V, -40 C (sample
+   1 of signoff sim minswing at fs, 2026-12-23, run by hand with WL_WR held
+   low) gave 65 mV 3 ns after DRVEN, 102 mV at 10 ns, 123 mV at 20 ns and
+   169 mV at 100 ns. Cause: near the minimum swing the follower runs in weak
+   inversion and the line has no DC load, so the level creeps by about 20 mV
+   per doubling of time. Fix: the figure is taken at a fixed 10 ns after
+   DRVEN, inside the DRVEN of a 25 ns cycle, where the far end is within 1 mV
+   of the near end. The swing reference's replica was matched to the line
+   3 ns after DRVEN, so the figure stands above the tap of the code that
+   writes (139 against 95 mV for that sample at its found VG).
+
+Late write decisions at sf, -40 C (open)
+   The search judges the cell 4 ns after WWL rises. At sf, 1.45 V, -40 C
+   judging it at 6 ns moved the figures of 4 samples by up to 3.1 mV, and at
+   2 ns by up to 8.3 mV, while fs and sf at 1.95 V did not move at 2 ns
+   (search decks of signoff sim minswing at sf and at fs, 2026-12-23, run by
+   hand). Near the minimum the receiver there resolves slowly after WL_WR
+   falls. The 4 ns is kept, since the shift is small against the rows at sf.
+
+Ideal-line test case read 1 - data times the ramp
+   The test case that replaces the driver with ideal sources wrote
+   ``{1 - data} * v(vg) * ...`` in a B-source, and the line of the other data
+   ramped down from 1 V. Cause: in a B-source expression ngspice pastes the
+   braces' content as the text ``1 - 1``, without parentheses. Fix: every
+   brace expression in a B-source is put in parentheses.
+
 Measurement scripts
 -------------------
 
