@@ -212,10 +212,18 @@ The figures in this section and the next come from the whole CI run of
 
 The lowest global swing that still writes a cell with the assist on is found
 by bisection on VG, with the control's own pulse timing at each corner and
-sample (scripts/minswing.py). The swing is the far-end line level as WL_WR
-rises through 50%. At VG = 0 the data line already sits about 20 mV up, by
-coupling from the data switch's gate, and where the rail tilt alone then
-writes the cell, that level is the figure.
+sample (scripts/minswing.py). The figure is the far-end level that the found
+VG sets on the data line 10 ns after DRVEN rises, with WL_WR held low, so that
+it stands for the swing of a code and not for the control's timing. Beside
+it the bench prints the difference between GWBL and GWBLB as WL_WR falls,
+which is what the receiver took. Each sample is searched at the corner's
+supply and again at 1.95 V, with the control timed at each supply. At VG = 0
+the data line already sits about 20 mV up, by coupling from the data switch's
+gate, and where the rail tilt alone then writes the cell, that level is the
+figure.
+
+The table below predates the settled figure. It gives the far-end level as
+WL_WR rises through 50%.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +250,36 @@ write of 0, against 300 mV. The receiver's offset sigma is 10.7 mV at sf
 and 10.3 mV at fs (lwr_offset bench, 30 samples). The document on the
 minimum-swing spread gives the split by device group that led to the
 receiver's header.
+
+With the settled figure, 30 samples at fs, -40 C give the following (signoff
+sim minswing at fs, 2026-12-23, schematic, with the control's write timing of
+that date).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fs, -40 C
+     - 1.45 V, mean / sigma
+     - 1.95 V, mean / sigma
+   * - Write 1, settled swing
+     - 116.1 / 19.3 mV
+     - 256.2 / 17.5 mV
+   * - Write 0, settled swing
+     - 119.8 / 15.7 mV
+     - 259.1 / 15.4 mV
+   * - Write 1, difference as WL_WR falls
+     - 55.4 / 13.9 mV
+     - 55.6 / 11.6 mV
+   * - Write 0, difference as WL_WR falls
+     - 58.1 / 12.0 mV
+     - 57.7 / 10.5 mV
+
+The receiver takes the same difference at both supplies, but at 1.95 V WL_WR
+falls 1.45 ns after DRVEN on average instead of 3.39 ns, so the line reaches
+that difference only from more than twice the settled swing. Mean plus 4.5
+sigma at 1.95 V is 334.8 mV for a write of 1 and 328.6 mV for a write of 0,
+against 300 mV, and the shift from 1.45 to 1.95 V is 130.8 to 164.1 mV in
+every sample, against the 50 mV that one code step covers.
 
 Swing reference
 ---------------
