@@ -447,19 +447,20 @@ Timing deck run past its last edge
 
 Minimum swing that followed the gate speed
    The minswing figure was the far-end GWBL level as WL_WR rose through 50%,
-   so it followed the control's timing as much as the code. At fs, -40 C, on average,
-   WL_WR falls 3.39 ns after DRVEN at 1.45 V but 1.45 ns after it at 1.95 V,
-   before the line has charged. Fix: the figure is the far-end level that the
-   found VG sets 10 ns after DRVEN with WL_WR held low, the difference between
-   GWBL and GWBLB as WL_WR falls is printed beside it, and each sample is
-   searched again at 1.95 V with the control timed at that supply. With the
-   present control (signoff sim minswing at fs, -40 C, 30 samples, and at sf,
-   -40 C, 4 samples, 2026-12-23) the receiver takes the same difference at
-   both supplies at fs (55.4 and 55.6 mV mean for a write of 1), but the
-   settled swing that it needs rises from 116.1 to 256.2 mV mean. The shift
-   is 130.8 to 164.1 mV at fs and 159.6 to 172.6 mV at sf, against 50 mV
-   (``min_swing_supply_diff``), and mean plus 4.5 sigma at 1.95 V is 334.8 mV.
-   Open until the control holds WL_WR to the line's settling at 1.95 V.
+   so it followed the control's timing as much as the code. At fs, -40 C
+   WL_WR falls on average 3.39 ns after DRVEN at 1.45 V but 1.45 ns after it
+   at 1.95 V, before the line has charged. Fix: the figure is the far-end
+   level that the found VG sets 10 ns after DRVEN with WL_WR held low, the
+   difference between GWBL and GWBLB as WL_WR falls is printed beside it, and
+   each sample is searched again at 1.95 V with the control timed at that
+   supply. With the present control (signoff sim minswing at fs, -40 C, 30
+   samples, and at sf, -40 C, 4 samples, 2026-12-23) the receiver takes the
+   same difference at both supplies at fs (55.4 and 55.6 mV mean for a write
+   of 1), but the settled swing that it needs rises from 116.1 to 256.2 mV
+   mean. The shift is 130.8 to 164.1 mV at fs and 159.6 to 172.6 mV at sf,
+   against 50 mV (``min_swing_supply_diff``), and mean plus 4.5 sigma at
+   1.95 V is 334.8 mV. Open until the control holds WL_WR to the line's
+   settling at 1.95 V.
 
 Follower line with no final level
    A settling run of the search deck at VG = 0.7 V, fs, 1.45 V, -40 C (sample
