@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Minimum write swing under the control's own pulse timing, at two supplies."""
+"""Minimum write swing at two supplies"""
 
 import math
 import os
