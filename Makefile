@@ -11,7 +11,7 @@ TOOLS := xschem ngspice signoff python3
 .PHONY: all netlists stimulus setup check-tools check-kit test checkerboard mismatch-split clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STIMULUS := build/stimulus/macro.sp build/stimulus/short.sp
+STIMULUS := $(patsubst %,build/stimulus/%.sp,macro short calibrated calibrated_full)
 
 all: netlists stimulus
 

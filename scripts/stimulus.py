@@ -56,7 +56,46 @@ def short_sequence():
     return write_pass(0)[:2] + read_pass(0)[:2]
 
 
-SEQUENCES = {"macro": macro_sequence, "short": short_sequence}
+# Each write goes to the next row with the other checkerboard phase, so that it
+# flips its cells and every column's data, and every read returns a word unlike
+# the last one. The first write repeats the data of the last preset write, but
+# the preset's full-swing return has left its lines at VSS, so it still charges
+# one line in every column.
+ALTERNATING_PAIRS = 3
+
+
+def alternating_pass(full=0):
+    cycles = []
+    for row in range(ALTERNATING_PAIRS):
+        data = [checkerboard(row, column, 0) for column in range(BITS)]
+        cycles.append(dict(ce=1, we=1, address=row, full=full, assist=1, data=data))
+        cycles.append(dict(ce=1, we=0, address=row, full=full, assist=1, data=None))
+    return cycles
+
+
+# writes and reads alternating after the wake window, at the code or at full swing
+def calibrated_sequence():
+    return preset_pass() + alternating_pass()
+
+
+def calibrated_full_sequence():
+    return preset_pass() + alternating_pass(full=1)
+
+
+def read_words(cycles):
+    """{cycle: word} that each read must return, with bit b of the word from D[b]."""
+    stored = {}
+    words = {}
+    for index, cycle in enumerate(cycles):
+        if cycle["we"]:
+            stored[cycle["address"]] = sum(bit << column for column, bit in enumerate(cycle["data"]))
+        elif cycle["address"] in stored:
+            words[index] = stored[cycle["address"]]
+    return words
+
+
+SEQUENCES = {"macro": macro_sequence, "short": short_sequence,
+             "calibrated": calibrated_sequence, "calibrated_full": calibrated_full_sequence}
 
 
 def pin_levels(cycles):

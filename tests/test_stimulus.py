@@ -75,3 +75,54 @@ def test_data_changes_ahead_of_the_rising_edge():
 def test_unknown_sequence_fails(tmp_path):
     with pytest.raises(SystemExit):
         stimulus.main(["nosuch", str(tmp_path / "out.sp")])
+
+
+def test_calibrated_sequence_alternates_writes_and_reads_after_the_preset():
+    cycles = stimulus.calibrated_sequence()
+    assert len(cycles) == 17 + 6
+    assert cycles[:17] == stimulus.preset_pass()
+    alternating = cycles[17:]
+    assert [cycle["we"] for cycle in alternating] == [1, 0, 1, 0, 1, 0]
+    assert [cycle["address"] for cycle in alternating] == [0, 0, 1, 1, 2, 2]
+    assert all(cycle["full"] == 0 and cycle["assist"] == 1 and cycle["ce"] == 1 for cycle in alternating)
+
+
+def test_each_calibrated_write_flips_its_cells_and_every_later_one_the_data():
+    cycles = stimulus.calibrated_sequence()
+    writes = [cycle for cycle in cycles[17:] if cycle["we"]]
+    preset = {cycle["address"]: cycle["data"] for cycle in cycles[:16]}
+    for write in writes:
+        assert all(a != b for a, b in zip(write["data"], preset[write["address"]]))
+    for before, write in zip(writes, writes[1:]):
+        assert all(a != b for a, b in zip(write["data"], before["data"]))
+
+
+def test_full_swing_variant_differs_only_in_full():
+    low = stimulus.calibrated_sequence()
+    full = stimulus.calibrated_full_sequence()
+    assert full[:17] == low[:17]
+    for a, b in zip(low[17:], full[17:]):
+        assert b["full"] == 1
+        assert dict(a, full=1) == b
+
+
+def test_read_words_put_d0_in_bit_0():
+    cycles = [dict(ce=1, we=1, address=3, full=0, assist=1, data=[1] + [0] * 15),
+              dict(ce=1, we=1, address=4, full=0, assist=1, data=[0] * 15 + [1]),
+              dict(ce=1, we=0, address=4, full=0, assist=1, data=None),
+              dict(ce=1, we=0, address=3, full=0, assist=1, data=None)]
+    assert stimulus.read_words(cycles) == {2: 0x8000, 3: 0x0001}
+
+
+def test_every_calibrated_read_changes_q():
+    words = stimulus.read_words(stimulus.calibrated_sequence())
+    reads = [words[cycle] for cycle in sorted(words)]
+    assert all(a != b for a, b in zip(reads, reads[1:]))
+
+
+def test_makefile_builds_every_sequence():
+    with open(os.path.join(os.path.dirname(__file__), "..", "Makefile")) as handle:
+        text = handle.read()
+    listed = re.search(r"^STIMULUS := \$\(patsubst %,build/stimulus/%\.sp,(.*)\)$", text, re.M)
+    assert listed is not None
+    assert sorted(listed[1].split()) == sorted(stimulus.SEQUENCES)
