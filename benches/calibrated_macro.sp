@@ -63,7 +63,7 @@ cq15 q15 0 5f
 .csparam cycles = {stimulus_cycles}
 
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xmacro.xcolumn0.gwbl_near) v(xmacro.xcolumn0.gwblb_near)
++ v(xmacro.xcolumn0.gwbl_near) v(xmacro.xcolumn0.gwblb_near) v(xmacro.xcolumn0.grbl_near)
 + v(vdd_source) v(vbp_source) v(vbn_source) v(vref_source) vdd#branch vbp#branch vbn#branch vref#branch
 + v(code2_source) v(code1_source) v(code0_source) vcode2#branch vcode1#branch vcode0#branch
 + v(clk_source) v(ce_source) v(we_source) v(full_source) v(assist_source)
@@ -89,9 +89,9 @@ end
 let supply = v(vdd_source)[0]
 echo "supply_v = $&supply"
 
-* energy of cycles 17 to 22 by source, falling edge to falling edge, in J
-* The window starts at the falling edge ahead of cycle 17, so that it holds the
-* input changes of all six cycles and the precharge after one read.
+* energy of cycles 17 to 22 by source, from the rising edge of cycle 17 to 580 ns, in J
+* The inputs of cycle 17 change before the window, and those of cycle 16 not
+* in it, but the pins draw less than 0.2% of the power.
 let p_vdd = -v(vdd_source) * i(vdd)
 let p_bias = -v(vbp_source) * i(vbp) - v(vbn_source) * i(vbn)
 let p_vref = -v(vref_source) * i(vref)
@@ -108,23 +108,24 @@ let e_vdd = -1
 let e_bias = -1
 let e_vref = -1
 let e_pins = -1
-meas tran e_vdd integ p_vdd from=417.5n to=567.5n
-meas tran e_bias integ p_bias from=417.5n to=567.5n
-meas tran e_vref integ p_vref from=417.5n to=567.5n
-meas tran e_pins integ p_pins from=417.5n to=567.5n
+meas tran e_vdd integ p_vdd from=430n to=580n
+meas tran e_bias integ p_bias from=430n to=580n
+meas tran e_vref integ p_vref from=430n to=580n
+meas tran e_pins integ p_pins from=430n to=580n
 echo "energy_vdd_j = $&e_vdd"
 echo "energy_bias_j = $&e_bias"
 echo "energy_vref_j = $&e_vref"
 echo "energy_pins_j = $&e_pins"
 echo "window_s = 150e-9"
 
-* VDD energy of each cycle on its own, falling edge to falling edge
+* VDD energy of each cycle on its own, which includes the precharge after its
+* falling edge
 * The unit goes in through a variable, because echo takes any letter after $&cycle
 * as part of its name.
 set suffix = _j
 let cycle = 17
 while cycle < 23
-  let start = (5 + 25 * cycle - 12.5) * 1e-9
+  let start = (5 + 25 * cycle) * 1e-9
   let stop = start + 25e-9
   let e_cycle = -1
   meas tran e_cycle integ p_vdd from=$&start to=$&stop
@@ -139,6 +140,11 @@ meas tran line_peak max v(xmacro.xcolumn0.gwbl_near) from=430n to=580n
 meas tran line_bar_peak max v(xmacro.xcolumn0.gwblb_near) from=430n to=580n
 echo "line_peak_v = $&line_peak"
 echo "line_bar_peak_v = $&line_bar_peak"
+
+* lowest level of column 0's global read line, which 0-reads discharge
+let grbl_low = -1
+meas tran grbl_low min v(xmacro.xcolumn0.grbl_near) from=430n to=580n
+echo "grbl_low_v = $&grbl_low"
 
 * Q as a word, bit b from Q[b], 20 ns after the rising edge of cycles 17 to 22
 linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

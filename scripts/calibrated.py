@@ -39,7 +39,8 @@ TRIAL = CELL + [f"energy_{name}_j" for name in SUPPLIES] + ["supply_v"]
 
 # sources of the whole macro
 SOURCES = ["vdd", "bias", "vref", "pins"]
-MACRO = [f"energy_{name}_j" for name in SOURCES] + ["window_s", "line_peak_v", "line_bar_peak_v", "supply_v"]
+MACRO = [f"energy_{name}_j" for name in SOURCES] + ["window_s", "line_peak_v", "line_bar_peak_v", "grbl_low_v",
+                                                    "supply_v"]
 
 # a trial's energy is tens of pJ, so a measure left at its -1 start is far outside
 LARGEST_ENERGY_J = 1e-9
@@ -171,6 +172,14 @@ def check_line(figures, code):
     return peak
 
 
+def check_read_line(figures):
+    """The lowest level of the global read line, which must lie between the rails."""
+    level = figures["grbl_low_v"]
+    if not -0.1 < level < figures["supply_v"] + 0.1:
+        raise MeasurementError(f"grbl_low_v = {level} V is not a level of the read line")
+    return level
+
+
 def check_reads(text, cycles):
     """Each read after the preset must return the word written to its row; the
     deck prints Q as word_CYCLE for every cycle after the preset."""
@@ -279,6 +288,7 @@ def main():
 
         # whole macro at the code, writes and reads alternating
         macro, reads, peak, cycles = bench.macro(code)
+        grbl_low = check_read_line(macro)
         power = power_split_mw(macro)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"calibrated: {error}", file=sys.stderr)
@@ -291,12 +301,13 @@ def main():
         print(f"energy_{label}_fj = {sum(split.values()):.2f}")
     print(f"write_ratio_pct = {ratio:.2f}")
     for name, value in power.items():
-        print(f"power_{name}_mw = {value:.4f}")
+        print(f"power_{name}_uw = {value * 1000:.2f}")
     print(f"power_mw = {sum(power.values()):.4f}")
     for kind, value in cycles.items():
         print(f"energy_{kind}_cycle_pj = {value:.3f}")
     print(f"reads_ok = {reads}")
     print(f"line_peak_mv = {peak * 1000:.1f}")
+    print(f"grbl_low_mv = {grbl_low * 1000:.1f}")
     for part, seconds in bench.cpu_s.items():
         print(f"cpu_{part}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(bench.cpu_s.values()):.1f}")
