@@ -330,3 +330,64 @@ cases below are what the reviewer showed.
      - minor
      - Not run.
      - Open.
+
+Review of the lean control and the receiver header
+--------------------------------------------------
+
+The lean control, the receiver header and the minimum-swing search were
+reviewed with whole-macro runs on data patterns and codes that the benches do
+not use. The cases below are what the review showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R13
+     - At 1.95 V the delay cells open WL_WR 1.04 ns after DRVEN and close it
+       0.42 ns later, before the far-end line has charged, so the minimum
+       swing doubles against 1.45 V and a code calibrated at the low supply
+       stops writing at the high one.
+     - serious
+     - The minimum swing is now the far-end level that the sample's VG sets
+       10 ns after DRVEN, searched on the same sample at the corner's supply
+       and at 1.95 V, with the difference at WL_WR's fall printed beside it. A
+       control that times WL_WR from RC ramps is built on a branch and reads
+       512 of 512 bits at tt, but it has not been run at the other corners and
+       is not in.
+     - Rows ``min_swing_high_*``, their goals and ``min_swing_supply_diff``.
+       Open, listed in signoff/pending: at fs, -40 C the 1.95 V goal is
+       334.8 mV against 300 mV and the supply difference 130.8 to 164.1 mV
+       against 50 mV (30 samples, signoff sim minswing at fs, 2026-12-23).
+   * - R14
+     - The swing reference follows the CE pin, so CE low between two edges at
+       which it is high discharges VG while the control sees no standby.
+     - serious
+     - The reference takes the control's captured CE.
+     - Row ``ce_glitch_write`` at every corner (CE low for 10 ns, then a
+       low-swing write of 1 over a 0). At tt the cell is written and VG moves
+       by 15.4 mV, while a copy whose reference takes the pin loses 665 mV of
+       VG and does not write (signoff sim ce_glitch at tt, 2026-12-23).
+   * - R15
+     - A code search followed by the whole 81-cycle macro would take 37 to
+       52 minutes in series.
+     - serious, budget
+     - The calibrated bench bisects the code on the write path in three
+       trials and takes the power from a short whole-macro deck.
+     - Rows ``write_energy_ratio``, ``supply_power`` and ``calibrated_code``.
+       At tt the bench finds code 1 and latches code 2, with a ratio of 40.3%
+       and 0.72 mW (signoff sim calibrated at tt, 2026-12-23). The power row
+       is missed and listed.
+   * - R16
+     - The write benches gave the global lines no initial level, so a
+       full-swing write drew less than C x VDD^2 of its own line.
+     - moderate
+     - Every write and write_modes sequence starts with a full-swing write,
+       whose return leaves each line at VSS.
+     - Row ``full_swing_line_energy``. Met: 1212.5 fJ per bit against
+       1069.2 fJ, and the ratio at code 5 moved from 55.1% to 46.4% (signoff
+       sim write_modes at tt, 2026-12-23).
