@@ -67,8 +67,8 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 .ic v(xpath.xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xwrite_toggle.a_891_413#)=0
 + v(xpath.xcontrol.xread_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xread_toggle.a_891_413#)=0
 
-* KLU, bypass and a 1 ns print step as in the macro bench: the energies stay within
-* 0.1% of a run with a 0.1 ns step, in two thirds of its time
+* KLU and bypass as in the macro bench, and a 1 ns print step. The energies stay
+* within 0.1% of a run with the write bench's 0.1 ns step, which takes 1.5 times as long.
 .option klu bypass=1 trtol=2
 
 .save v(vdd) v(vdd_driver) v(vdd_array) v(vdd_bias) v(vdd_control) v(vdd_reference)
