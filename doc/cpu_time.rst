@@ -329,6 +329,72 @@ The cost per cycle is the same, so halving the writes halves the run. Both
 gave 5.43 mV at tt, because the largest change came within the first 8
 writes there.
 
+Calibrated bench
+----------------
+
+The calibrated bench bisects the code on the write path at every corner, in
+three or four trials, and then simulates the calibrated code if the search
+has not. At tt it adds a full-swing trial and the whole macro, 17 preset cycles
+and six alternating cycles at the code. The script prints the CPU time of its
+ngspice runs by part (``cpu_search_s``, ``cpu_energy_s``, ``cpu_macro_s``),
+and the macro deck prints ``rusage all``. The figures below come from signoff
+sim calibrated at tt, ss and fs, 2026-12-23, with up to two of its runs side
+by side and other work keeping the machine 5 to 12 cores busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU time
+   * - code search at tt (codes 3, 1, 0, then the calibrated code 2)
+     - 4 write-path trials
+     - 292 s (65 to 88 s a trial)
+   * - full-swing reference at tt
+     - 1 write-path trial
+     - 86 s
+   * - whole macro at tt, 23 cycles
+     - 1
+     - 738 s
+   * - whole bench at tt
+     -
+     - 1115 s, 18.6 min (budget 15 min, missed)
+   * - code search at ss and at fs (codes 3, 1, 0)
+     - 3 write-path trials
+     - 218 s and 198 s
+
+Profile of the macro deck at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Subcircuit expansion and parsing
+     - 58 s and 23 s
+   * - Accepted and rejected time points per cycle
+     - 179 and 56
+   * - Newton iterations per accepted point
+     - 6.2
+   * - Time per iteration
+     - 26.7 ms
+   * - Time per cycle
+     - 29.5 s
+   * - Memory
+     - 4.08 GB
+
+The 17 preset cycles take about 8.4 minutes, so the budget cannot be met by
+the search alone: with the trials at about 6.3 minutes, the macro would have
+to finish in 8.7 minutes, parsing included. A write-path trial runs 81 ns with
+KLU, bypass and a 1 ns print step. With the write bench's 0.1 ns step the same
+trial took 1154 accepted and 182 rejected points and 100 s of analysis, against
+613 and 195 points and 64 s at 1 ns, with the energies within 0.1% (runs of the
+trial deck by hand at tt, 2026-12-23). A 2 ns step saved only 16 more points
+and moved the control's energy by 3.8%, so it was not taken. Parsing a trial
+takes about 13 s.
+
+The miss is listed in signoff/pending as calibrated-run-time.
+
 Solver tolerance
 ----------------
 

@@ -201,8 +201,75 @@ control and swing reference divided over the 16 columns:
 
 These come from the whole CI run of 2026-12-23 00:20. The control's share
 includes the WL_WR and BIASEN loads of all 16 columns. At tt a low-swing write
-at code 5 takes 55.1% of a full-swing write (write_modes bench, same run). The locked energy row is judged at the calibrated code,
-whose bench is not built yet.
+at code 5 takes 55.1% of a full-swing write (write_modes bench, same run).
+
+Calibrated code, write energy and power
+---------------------------------------
+
+The calibrated bench finds the code that the calibration latches. On the
+write path it writes 0 at full swing, then 1 and 0 at a code, and bisects for
+the lowest code at which both writes flip the cell. The calibrated code is one
+step above it, and full swing follows code 7. The code search runs at every
+corner, and the calibrated code must itself write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest code
+     - Calibrated code
+   * - tt, 1.8 V, 25 C
+     - 1
+     - 2
+   * - ss, 1.45 V, -40 C
+     - 0
+     - 1
+   * - fs, 1.45 V, 105 C
+     - 0
+     - 1
+
+At tt the write energy per bit at the calibrated code is compared with a
+full-swing write on the same bench, the swing reference included. The drivers,
+control and reference are divided over 32 bit writes, and the slice and its
+rails over two:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (fJ)
+     - Code 2
+     - Full swing
+   * - Global write lines
+     - 244
+     - 1213
+   * - Local lines and receiver
+     - 89
+     - 54
+   * - VSSL and VSSR rails
+     - 54
+     - 54
+   * - Control
+     - 232
+     - 244
+   * - Swing reference
+     - 21
+     - 21
+   * - Total
+     - 640
+     - 1586
+
+A write at code 2 therefore takes 40.3% of a full-swing write, which meets the
+specification's 50% and misses the 35% stretch row.
+
+The supply power is taken on the whole macro at code 2, after the preset pass
+that covers the wake window, over three writes and three reads alternating at
+40 MHz. Every read returns its word. All sources together draw 0.715 mW,
+against the specification's 0.6 mW (missed). VDD supplies 0.713 mW of it, a
+write cycle 11.6 pJ and a read cycle 24.0 pJ. In a 0-read the global read
+line falls to 427 mV.
+
+These figures come from signoff sim calibrated at tt, ss and fs, 2026-12-23,
+on the schematic. The bench was not run at ff and sf.
 
 Minimum swing
 -------------

@@ -501,6 +501,38 @@ Ideal-line test case read 1 - data times the ramp
    braces' content as the text ``1 - 1``, without parentheses. Fix: every
    brace expression in a B-source is put in parentheses.
 
+Calibrated bench
+----------------
+
+Supply power at the calibrated code (open)
+   The whole macro draws 0.715 mW at code 2, writes and reads alternating at
+   40 MHz, against the specification's 0.6 mW (signoff sim calibrated at tt,
+   2026-12-23). A write cycle takes 11.6 pJ from VDD and a read cycle 24.0 pJ.
+   In a 0-read the global read line of column 0 falls to 427 mV, a swing of
+   1.37 V against the plan's 0.6 V, so the eight 0-reads of a checkerboard
+   word recharge about 6.5 pJ of line. Where the rest of the read goes is not
+   split, because the macro has one VDD. Open, listed in signoff/pending.
+
+Write energy against the stretch row (open)
+   A write at code 2 takes 640 fJ per bit against 1586 fJ at full swing, 40.3%,
+   which meets the 50% row but not the 35% stretch row (same run). The control
+   takes 232 fJ of it at either swing. Open, listed in signoff/pending.
+
+Cycle split charged the read's precharge to the write
+   The first run split the macro's VDD energy by cycle from one falling edge to
+   the next and gave 27.8 pJ a write and 8.0 pJ a read (signoff sim calibrated
+   at tt, 2026-12-23, the first of two runs). Cause: the bit-lines of a read
+   recharge after its falling edge, which fell in the window of the write
+   after it. Fix: every window starts at a rising edge, and the power window
+   too, which moved the power from 0.719 to 0.715 mW.
+
+Run time over its budget (open)
+   The bench takes 18.6 minutes of CPU at tt against the 15 minutes of the
+   review's budget (same run, beside other work on the machine). The macro
+   deck takes 12.3 of them, of which the 17 preset cycles, needed because the
+   macro can take no .ic, are about 8.4. See CPU time, Calibrated bench. Open,
+   listed in signoff/pending.
+
 Measurement scripts
 -------------------
 

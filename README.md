@@ -38,7 +38,7 @@ For Variability Resilient 8T SRAM", sections II and III.
 ## Results
 
 Every figure below is schematic (no layout is drawn yet, no model is built),
-and the last column names its run. All come from the whole CI run of 2026-12-23 00:20
+and the last column names its run. All but the calibrated bench's come from the whole CI run of 2026-12-23 00:20
 on a clean clone, which took 56 minutes on 8 cores.
 
 | Row | Limit | Result | Where | Status | Run, view |
@@ -50,8 +50,8 @@ on a clean clone, which took 56 minutes on 8 cores.
 | NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
 | Minimum swing, mean plus 4.5 sigma | at most 300 mV | 140.7 mV (worst mean 77.1 at fs, 105 C, plus 4.5 x worst sigma 14.1 at fs, -40 C); writing 0, 128.8 mV | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
 | Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| Write energy at the calibrated code | at most 50% of full swing | not built | | listed | not run |
-| Supply power, 40 MHz, writes and reads | at most 0.6 mW | not built | | listed | not run |
+| Write energy at the calibrated code | at most 50% of full swing | 40.34% at code 2 (640 against 1586 fJ per bit); stretch row 35% missed | tt | met | signoff sim calibrated at tt, 2026-12-23, schematic |
+| Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.715 mW at code 2 | tt | missed, listed | signoff sim calibrated at tt, 2026-12-23, schematic |
 | Standby leakage, stretch | at most 2 uA | 2.22 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-23 00:20, schematic |
 | Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 64.9 degrees | tt, code 0, boost held on | met | whole CI run of 2026-12-23 00:20, schematic |
 | Model against transistors, calibration logic | | not built | | listed | not run |
@@ -73,6 +73,7 @@ Design-review runs of the project's own:
 | Recovery after standby, with the wake boost | VG settled within 400 ns | 1.60 us at tt, 0.66 to 2.89 us elsewhere | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
 | Wake boost ended after settling | at most 1% above the normal bias | 0.002% or less | met | whole CI run of 2026-12-23 00:20, schematic |
 | Start-up with CE rising with the supply | VG settled within 400 ns | not settled in the bench's window at ss, sf and fs | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
+| Calibrated code, one step above the lowest that writes both ways | at most 7 | 2 at tt, 1 at ss and fs | met | signoff sim calibrated at tt, ss and fs, 2026-12-23, schematic |
 | Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-23 00:20, schematic |
 | WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 3.8%, the same 32 bits | met | whole CI run of 2026-12-23 00:20, schematic |
 
