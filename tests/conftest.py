@@ -37,6 +37,16 @@ class BenchRun:
         return float(found[0])
 
 
+
+def fake_ngspice(tmp_path, script):
+    """A folder holding an executable named ngspice that runs script, to put first on PATH."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(script)
+    fake.chmod(0o755)
+    return tools
+
 @pytest.fixture
 def signoff_sim(tmp_path_factory, capsys):
     def report(text):

@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from conftest import fake_ngspice
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import calibrated  # noqa: E402
 import stimulus  # noqa: E402
@@ -265,11 +267,7 @@ sys.exit(1 if mode == "fail:" + name else 0)
 
 
 def run_script(tmp_path, passing, mode="", corner="tt", supply="1.8", printed_supply=""):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
-    fake.chmod(0o755)
+    tools = fake_ngspice(tmp_path, FAKE_NGSPICE)
     folder = tmp_path / "run"
     folder.mkdir()
     calls = tmp_path / "calls"
@@ -369,32 +367,17 @@ def test_missing_cell_figure_fails(tmp_path):
     assert not figures
 
 
-def test_garbled_energy_fails(tmp_path):
-    done, figures, _ = run_script(tmp_path, range(1, 8), mode="garble:calibrated_write_full:energy_driver_j")
+@pytest.mark.parametrize("mode, message, absent", [
+    ("garble:calibrated_write_full:energy_driver_j", "is not a number", "write_ratio_pct"),
+    ("drop:calibrated_macro:energy_vdd_j", "energy_vdd_j printed 0 times", "power_mw"),
+    ("garble:calibrated_macro:word_20", "is not a number", "power_mw"),
+    ("fail:calibrated_macro", "ngspice failed on calibrated_macro.sp", "power_mw"),
+])
+def test_bad_energy_or_macro_output_fails(tmp_path, mode, message, absent):
+    done, figures, _ = run_script(tmp_path, range(1, 8), mode=mode)
     assert done.returncode != 0
-    assert "is not a number" in done.stderr
-    assert "write_ratio_pct" not in figures
-
-
-def test_missing_macro_energy_fails(tmp_path):
-    done, figures, _ = run_script(tmp_path, range(1, 8), mode="drop:calibrated_macro:energy_vdd_j")
-    assert done.returncode != 0
-    assert "energy_vdd_j printed 0 times" in done.stderr
-    assert "power_mw" not in figures
-
-
-def test_garbled_read_word_fails(tmp_path):
-    done, figures, _ = run_script(tmp_path, range(1, 8), mode="garble:calibrated_macro:word_20")
-    assert done.returncode != 0
-    assert "is not a number" in done.stderr
-    assert "power_mw" not in figures
-
-
-def test_failed_macro_fails(tmp_path):
-    done, figures, _ = run_script(tmp_path, range(1, 8), mode="fail:calibrated_macro")
-    assert done.returncode != 0
-    assert "ngspice failed on calibrated_macro.sp" in done.stderr
-    assert "power_mw" not in figures
+    assert message in done.stderr
+    assert absent not in figures
 
 
 def test_trial_at_the_wrong_supply_fails(tmp_path):

@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from conftest import fake_ngspice
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import minswing  # noqa: E402
 
@@ -167,11 +169,7 @@ sys.exit(1 if mode == "fail:" + name else 0)
 
 
 def run_script(tmp_path, mode="", corner_supply="1.45"):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
-    fake.chmod(0o755)
+    tools = fake_ngspice(tmp_path, FAKE_NGSPICE)
     folder = tmp_path / "run"
     folder.mkdir()
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", FAKE_CASES=CASES, FAKE_MODE=mode,
