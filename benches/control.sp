@@ -32,6 +32,11 @@ ra3 a3_source a3 100
 xcontrol clk ce we full assist a0 a1 a2 a3 aq0 aq1 aq2 aq3 wen ren drven fullq biasen rz wlwr wlrd
 + pchl rden pchgb sae ceq vdd 0 control
 
+* start both toggle flops at 0, because an operating point that left one half
+* way fired WL_WR and WEN in standby before the first clock edge (fs)
+.ic v(xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xcontrol.xwrite_toggle.a_891_413#)=0
++ v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
+
 * load the outputs with the macro's estimated loads
 cwlwr wlwr 0 155f
 cdrven drven 0 190f

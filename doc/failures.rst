@@ -391,6 +391,14 @@ ASSIST-low write over a cell that held the data
    0, so ``assist_off_written`` could not fail. Fix: the ASSIST-low write writes
    1 over a cell shown to hold 0.
 
+Control bench started from a half-set toggle flop
+   In the whole CI run of 2026-12-23 10:00 the control bench at fs failed 2 of
+   409 checks: WL_WR and WEN pulsed in standby before the first clock edge.
+   Cause: the buffer added for the captured CE moved the operating point, which
+   left the write toggle flop half way, as in the write and LRBL benches. Fix:
+   initial conditions start both toggle flops at 0, and 409 of 409 checks pass
+   at all five corners (signoff sim control at every corner, 2026-12-23).
+
 LRBL bench started from a half-set toggle flop
    One sample in 20 of the LRBL bench at ff, 105 C raised WL_RD 0.11 ns
    before RWL. Cause: the operating point left the read toggle flop at 1.41 V,

@@ -48,7 +48,7 @@ on a clean clone, which took 56 minutes on 8 cores.
 | Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 2.62 ns | sf, 1.45 V, -40 C (1.35 and 1.44 ns at ss, -40 and 105 C) | met | whole CI run of 2026-12-23 00:20, schematic |
 | Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.46 ns | sf, -40 C (0.69 to 1.96 ns elsewhere) | met | whole CI run of 2026-12-23 00:20, schematic |
 | NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 140.7 mV (worst mean 77.1 at fs, 105 C, plus 4.5 x worst sigma 14.1 at fs, -40 C); writing 0, 128.8 mV | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
+| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 234.3 mV writing 1, 236.8 mV writing 0 (far-end level 10 ns after DRVEN at the found VG) | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 10:00, schematic |
 | Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
 | Write energy at the calibrated code | at most 50% of full swing | 40.34% at code 2 (640 against 1586 fJ per bit); stretch row 35% missed | tt | met | signoff sim calibrated at tt, 2026-12-23, schematic |
 | Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.715 mW at code 2 | tt | missed, listed | signoff sim calibrated at tt, 2026-12-23, schematic |
@@ -60,6 +60,10 @@ Design-review runs of the project's own:
 
 | Case | Figure | Result | Status | Run, view |
 |---|---|---|---|---|
+| Minimum swing searched again at 1.95 V on the same samples | mean plus 4.5 sigma, at most 300 mV | 348.2 mV writing 1, 349.1 mV writing 0 | missed, listed | whole CI run of 2026-12-23 10:00, schematic |
+| The same, 1.95 V against 1.45 V, every sample | at most 50 mV | 118.2 to 181.3 mV | missed, listed | whole CI run of 2026-12-23 10:00, schematic |
+| CE low for 10 ns between two edges, then a low-swing write | the cell written | written at every corner | met | whole CI run of 2026-12-23 10:00, schematic |
+| Full-swing write from lines at VSS | drivers' energy per bit above C x VDD^2 of 330 fF | 143.3 fJ above (tt) | met | whole CI run of 2026-12-23 10:00, schematic |
 | Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 3.3 to 5.4 mV, 35.8 mV at ss | missed at ss, listed | whole CI run of 2026-12-23 00:20, schematic |
 | Absolute taps, sampled at WL_WR | line error, at most 10 mV | 5.5 mV at ff, 1.45 V, up to 147.9 mV at ss, 1.95 V | missed at 9 of 10 conditions, listed | whole CI run of 2026-12-23 00:20, schematic |
 | Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -6.9 mV, settles at 90.04 mV (tt) | met, 0.04 mV inside the limit | whole CI run of 2026-12-23 00:20, schematic |
