@@ -74,8 +74,9 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 + v(xpath.gwbl14)=0 v(xpath.gwblb14)=0 v(xpath.xline14.gwbl_near)=0 v(xpath.xline14.gwblb_near)=0
 + v(xpath.gwbl15)=0 v(xpath.gwblb15)=0 v(xpath.xline15.gwbl_near)=0 v(xpath.xline15.gwblb_near)=0
 
-* trtol=2 as in the macro bench
-.option trtol=2
+* trtol=2 as in the macro bench. The operating point of every code needs gmin
+* stepping, so noopiter skips the direct attempt, which fails after 100 iterations.
+.option trtol=2 noopiter
 
 .control
 save xpath.drven xpath.wlwr xpath.gwbl0 vbp vdd
