@@ -35,6 +35,104 @@ Short receiver PMOS and the offset row
    was 20.6 mV against 20 mV (signoff sim lwr_offset, 12 samples). Fix: W 2 and
    L 0.3, four times the gate area, gave 9.9 mV at sf and 9.7 mV at fs.
 
+Minimum swing at 1.95 V set by the width and the word-line gap (open)
+   To find which interval the minimum swing at 1.95 V follows, the search
+   deck was run by hand with pulse times set by hand, at fs and sf, -40 C,
+   with no mismatch (2026-12-23). The lead from DRVEN to WL_WR matters
+   little, and the WL_WR width and the time from its fall to WWL matter most:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, 1.95 V, -40 C
+        - Lead
+        - Width
+        - Fall to WWL
+        - Minimum swing
+      * - fs
+        - 1.0 and 3.0 ns
+        - 0.6 ns
+        - 0.3 ns
+        - 178.8 and 140.1 mV
+      * - fs
+        - 1.0 ns
+        - 0.4 and 1.0 ns
+        - 0.3 ns
+        - 256.7 and 103.3 mV
+      * - fs
+        - 1.37 ns
+        - 0.63 ns
+        - 0.3 and 0.6 ns
+        - 163.2 and 107.5 mV
+      * - sf
+        - 1.2 ns
+        - 0.63 ns
+        - 0.34 ns
+        - 140.2 mV
+      * - sf
+        - 1.2 ns
+        - 0.9 ns
+        - 0.6 ns
+        - 27.7 mV, the floor that sf reaches at 1.45 V
+
+   The low line needs time to recover from the old local line's charge while
+   WL_WR is open, and the receiver needs time to resolve before the cell is
+   connected, and neither shrinks by the 2.5 to 3 times that the gates gain
+   from 1.45 V at ss or sf to 1.95 V. At sf the minimum swing at 1.45 V sits at
+   the 25 to 41 mV floor, so the supply row needs about 1.5 ns from WL_WR's
+   rise to WWL at 1.95 V, against about 0.75 ns in the earlier control and 0.9
+   ns now. The same elements then take 1.9 to 3.8 times as long at ss or sf,
+   1.45 V, -40 C, which write_time does not allow. Delays of single elements,
+   run by hand at each condition (2026-12-23), rise and fall:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Element
+        - ss, 1.45 V
+        - sf, 1.45 V
+        - sf, 1.95 V
+        - fs, 1.95 V
+      * - dlygate4sd1_1
+        - 0.46, 0.44 ns
+        - 0.39, 0.42 ns
+        - 0.14, 0.17 ns
+        - 0.14, 0.14 ns
+      * - dlygate4sd3_1
+        - 0.59, 0.55 ns
+        - 1.23, 1.17 ns
+        - 0.38, 0.38 ns
+        - 0.33, 0.32 ns
+      * - dlymetal6s2s_1
+        - 0.34, 0.29 ns
+        - 0.28, 0.28 ns
+        - 0.10, 0.12 ns
+        - 0.10, 0.10 ns
+      * - clkdlybuf4s15_1
+        - 0.45, 0.34 ns
+        - 0.39, 0.29 ns
+        - 0.14, 0.13 ns
+        - 0.14, 0.13 ns
+      * - clkdlybuf4s50_1
+        - 1.29, 0.94 ns
+        - 1.26, 0.89 ns
+        - 0.38, 0.30 ns
+        - 0.34, 0.28 ns
+      * - two res_high_po ramps (12 kohm, 4 x 4 um cap_mim_m3_1), one rising
+          and one falling, inv_4 drive, inv_2 and inv_1 sense
+        - 2.62, 2.36 ns
+        - 2.04, 1.83 ns
+        - 1.09, 1.09 ns
+        - 1.05, 1.03 ns
+
+   A ramp sensed by a gate is not free of the supply either, because the gate
+   that senses a slow ramp at 1.45 V, -40 C is itself slow (0.51 against
+   0.19 ns after the ramp's midpoint at fs, 1.45 and 1.95 V). With the 1.04 ns
+   and 0.54 ns that write_time leaves at ss and sf, -40 C, the best mix
+   adds about 0.1 to 0.2 ns at 1.95 V (see "WL_WR width on an RC ramp"), so
+   the supply row stays open. It needs a write timing that does not follow
+   the gate speed, or a receiver that needs less time at 1.95 V.
+
 Swing reference
 ---------------
 
@@ -355,6 +453,84 @@ Print step capping the time step
    A 20 ps print step sets the largest time step to 20 ps, so a 12 ns run took
    614 time points. Fix: 0.1 ns in the read and write benches, 0.5 ns in the
    macro, where the reads are sampled on that grid.
+
+   WL_WR width on an RC ramp At fs, 1.95 V, -40 C the write line's delay cells
+   opened WL_WR 1.04 ns after DRVEN and held it for only 0.42 ns, so the
+   minimum swing at 1.95 V lay 118.2 to 181.3 mV above that at 1.45 V (design
+   review, Review of the lean control and the receiver header, R13). The width
+   pair (dlygate4sd3_1 and dlygate4sd1_1) was replaced by a ramp on res_high_po
+   (W 0.35, L 7) and a 5 x 5 um cap_mim_m3_1, driven by buf_2 and sensed by
+   buf_1, which loses less of its delay at 1.95 V than a delay cell does. The
+   four dlygate4sd3_1 before WL_WR became clkdlybuf4s50_1, which slows down at
+   ss with the followers (DRVEN to WL_WR 3.13 ns at ss, 1.16 ns at tt and 0.94
+   ns at ff in the control bench). A first version with L 11 made WL_WR 0.75 ns
+   wide at fs, 1.95 V, -40 C, but write_time at ss, -40 C became 3.06 ns
+   against 3 ns (signoff sim write at ss, 2026-12-23), so L was cut to 7. Runs
+   of 2026-12-23, before and after:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Run
+        - Before
+        - After
+      * - WL_WR width at 1.95 V, fs, 105 C and sf, -40 C
+        - signoff sim minswing --samples 0 at fs and sf
+        - 0.46 and 0.42 ns
+        - 0.65 and 0.52 ns
+      * - Minimum swing at 1.45 and 1.95 V, no mismatch, fs, 105 C
+        - the same
+        - 148.6 and 271.9 mV
+        - 125.9 and 205.0 mV
+      * - The same at sf, -40 C
+        - the same
+        - 32.6 and 202.6 mV
+        - 40.9 and 168.0 mV
+      * - Minimum swing at 1.95 V, mean plus 4.5 sigma, writing 1 and 0
+        - whole CI run of 2026-12-23 10:00 (30 samples); signoff sim minswing
+          --samples 5 at fs and sf (5 samples)
+        - 348.2 and 349.1 mV
+        - 287.6 and 287.9 mV
+      * - Supply difference, every sample (at most 50 mV)
+        - the same
+        - 118.2 to 181.3 mV
+        - 75.0 to 96.5 mV at fs, 84.5 to 138.3 mV at sf
+      * - write_time at ss and sf, -40 C (at most 3 ns)
+        - signoff sim write at ss (before and after) and at sf (after); whole
+          CI run of 2026-12-23 00:20 (sf before)
+        - 1.96 and 2.46 ns
+        - 2.76 and 2.19 ns
+      * - Control bench checks, every corner
+        - signoff sim control at all five corners
+        - 409 of 409
+        - 409 of 409
+      * - Back-to-back writes at code 7, swing droop at ss (at most 25 mV)
+        - signoff sim swing_droop at ss (after); whole CI run of 2026-12-23
+          00:20 (before)
+        - 35.8 mV
+        - 21.8 mV
+      * - Far-end line against its tap at WL_WR's rise, ss, 1.45 and 1.95 V
+          (at most 10 mV)
+        - signoff sim swing_levels at ss (after); whole CI run of 2026-12-23
+          00:20 (before)
+        - 68.0 and 147.9 mV
+        - 66.3 and 32.6 mV
+      * - Whole macro at tt, bits and analysis time
+        - signoff sim macro --corner tt -j 1 (after); whole CI run of
+          2026-12-23 00:20 (before)
+        - 512, 1787 s
+        - 512, 1648 s
+
+   The whole-macro run kept its time points (172.6 accepted and 53.4 rejected a
+   cycle, 6.15 iterations a point, load time 1161 s), so the ramp adds none.
+   The goal at 1.95 V, worked out from the rows' worst mean and worst sigma,
+   now holds on 5 samples, which 30 samples must confirm. The supply difference
+   is still missed, for the reason in "Minimum swing at 1.95 V set by the width
+   and the word-line gap" under Write path, and stays listed. swing_levels also
+   stays missed at ss, where the line now stands above its tap at 1.45 V after
+   the longer lead, and was not run at tt and ff. write_time at ss, -40 C now
+   has 0.24 ns left.
 
 Benches
 -------

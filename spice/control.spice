@@ -61,16 +61,29 @@ xfull_drive full_flag VSS VSS VDD VDD full_drive sky130_fd_sc_hd__buf_4
 xfullq full_drive VSS VSS VDD VDD FULLQ sky130_fd_sc_hd__buf_4
 
 * delay the write
-* write_drive holds off DRVEN until FULLQ has settled. write_open and
-* write_close bound WLWR, and write_wordline opens WEN once the receiver has
-* resolved.
+* write_drive holds off DRVEN until FULLQ has settled. The setup cells and
+* write_open let the global lines charge before WLWR opens, and clkdlybuf4s50
+* is used there because it slows down at ss together with the followers.
 xwrite_drive write_toggle VSS VSS VDD VDD write_drive sky130_fd_sc_hd__dlygate4sd1_1
-xwrite_setup1 write_drive VSS VSS VDD VDD write_setup1 sky130_fd_sc_hd__dlygate4sd3_1
-xwrite_setup2 write_setup1 VSS VSS VDD VDD write_setup2 sky130_fd_sc_hd__dlygate4sd3_1
-xwrite_setup3 write_setup2 VSS VSS VDD VDD write_setup3 sky130_fd_sc_hd__dlygate4sd3_1
-xwrite_open write_setup3 VSS VSS VDD VDD write_open sky130_fd_sc_hd__dlygate4sd3_1
-xwrite_width write_open VSS VSS VDD VDD write_width sky130_fd_sc_hd__dlygate4sd3_1
-xwrite_close write_width VSS VSS VDD VDD write_close sky130_fd_sc_hd__dlygate4sd1_1
+xwrite_setup1 write_drive VSS VSS VDD VDD write_setup1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwrite_setup2 write_setup1 VSS VSS VDD VDD write_setup2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwrite_setup3 write_setup2 VSS VSS VDD VDD write_setup3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwrite_open write_setup3 VSS VSS VDD VDD write_open sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* time the WLWR width on an RC ramp, buf_2 into the resistor, buf_1 sensing
+* Delay cells are about 2.5 times faster at 1.95 V than at 1.45 V, while the
+* low global line needs the same time at both to recover from the local
+* line's charge. A ramp sensed near half the supply loses less, so the width
+* holds better at 1.95 V. The RC is bounded by write_time at ss, -40 C, where
+* the resistor and capacitor are both high.
+xwidth_drive write_open VSS VSS VDD VDD width_drive sky130_fd_sc_hd__buf_2
+* about 7.4 kohm, 0.35 wide as in the swing reference
+xwidth_resistor width_drive width_ramp VSS sky130_fd_pr__res_high_po W=0.35 L=7 mult=1 m=1
+* about 50 fF, which with the resistor widens WLWR by about 0.17 ns at fs, 1.95 V
+xwidth_capacitor width_ramp VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xwrite_close width_ramp VSS VSS VDD VDD write_close sky130_fd_sc_hd__buf_1
+
+* open WEN once the receiver has resolved
 xwrite_wordline write_close VSS VSS VDD VDD write_wordline sky130_fd_sc_hd__clkdlybuf4s15_1
 
 * drive DRVEN with buf_8 for 190 fF, and BIASEN with buf_4 for 130 fF
