@@ -454,7 +454,19 @@ Print step capping the time step
    614 time points. Fix: 0.1 ns in the read and write benches, 0.5 ns in the
    macro, where the reads are sampled on that grid.
 
-   WL_WR width on an RC ramp At fs, 1.95 V, -40 C the write line's delay cells
+Two RC ramps for WL_WR (supply difference, first attempt)
+   A control that timed both edges of WL_WR from RC ramps (res_generic_nd or
+   res_high_po onto an LVT MOS capacitor), sensed by LVT inverters with HVT
+   headers, and WEN through clkdlybuf4s50_1, passed the control checks at every
+   corner, gave write_time of at most 2.69 ns (ss, -40 C) and read 512 of 512
+   bits in the whole macro at tt (signoff sim runs of 2026-12-23 in a work
+   tree that was not kept). Its whole-macro run took 2485 s against 1787 s,
+   because each slow ramp sensed by an inverter added time points, and its
+   minimum-swing runs did not finish, so its supply difference was not
+   measured. It was not kept.
+
+WL_WR width on an RC ramp (supply difference, second and third attempts)
+   At fs, 1.95 V, -40 C the write line's delay cells
    opened WL_WR 1.04 ns after DRVEN and held it for only 0.42 ns, so the
    minimum swing at 1.95 V lay 118.2 to 181.3 mV above that at 1.45 V (design
    review, Review of the lean control and the receiver header, R13). The width
