@@ -43,7 +43,7 @@ foreach boost 0 1
     alterparam code = $c
     reset
     if $boost = 1
-      alter r.xdut.xrb.rbody resistance = 45k
+      alter r.xdut.xrb.rbody resistance = 420k
     end
     op
     let i_bias_ua = -1e6 * i(vref)

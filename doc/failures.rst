@@ -122,6 +122,134 @@ Start-up on a supply ramp (open)
    not within the bench's window at ss, sf and fs (runs of the swing_startup
    deck on 2026-12-22). Open, listed in signoff/pending.
 
+Constant-density boost (circuit not kept)
+   A further attempt ran the loop at about seven times its bias during the
+   wake, at constant current density, so that the amplifier's node voltages
+   stayed where they are at the normal bias. The wake timer was empty at
+   power-up, so the boost also fired when CE rose with the supply, and the
+   boost faded out through a fade node. A 55 ns kick helped at the start of
+   the wake, and a HOLD input let the loop bench hold the boost on (the bench
+   opened the timer's resistor). Its figures, from signoff sim at each corner
+   on 2026-12-23, are below. The phase margin was at least 61.0 degrees (ff),
+   and the supply current after the boost was within 0.63% of the normal
+   bias. At code 7 and 1.45 V the loop was limited by the input pair's
+   headroom and by the output PMOS going into triode. The circuit was not
+   committed and is lost, so only these figures remain.
+
+   ======  ==============  =================
+   Corner  swing_wake, ns  swing_startup, ns
+   ======  ==============  =================
+   tt      319 (met)       141 (met)
+   ss      2898            2093
+   ff      1533            339 (met)
+   sf      1428            639
+   fs      3085            no value
+   ======  ==============  =================
+
+Five-fold boost and a slew kick (open)
+   Operating points of the reference with its 16 idle drivers (hand decks,
+   2026-12-23) showed why the 20-fold boost cannot end cleanly. Held at the
+   boosted bias, VG at code 7 sat 58 mV (tt), 95 mV (ss), 65 mV (ff), 32 mV
+   (sf) and 233 mV (fs) below its normal value, because the amplifier's gain
+   falls and MPO leaves saturation. The boost was therefore cut to five times
+   the bias (RBST 525 kohm), and the changes below were made. With them the
+   boosted VG at code 7 lies 2.6 mV (tt), 27.9 mV (ss), 3.3 mV (ff), 4.2 mV
+   (sf) and 65.6 mV (fs) below the normal one. The taps at the normal bias
+   are where they were, within 0.01 mV at codes 0, 3 and 7 at every corner.
+
+   * CWK (now 0.8 pF) was tied to VDD instead of VSS. WK then rises with the
+     supply, so the boost also runs when CE rises with VDD. With RWK the
+     timer has a time constant of about 1.1 us.
+   * CNA went from 0.2 to 0.45 pF, which balances the two mirror paths while
+     the boost fades. With 0.2 pF the wake at code 7 took 1529 ns at tt and
+     1716 ns at ff (hand decks of the wake bench, 2026-12-23).
+   * A slew kick was added. MPKD (one reference unit) pulls KD up against
+     MNKD, a copy of MNA at four times its current, so KD rises only when the
+     NA side of the input pair has lost most of its current, which happens
+     while VG is far below its target. KD then drives an NMOS follower (MNK,
+     W 0.6, L 0.5) from VDD onto VG. Near the target KD sits at VSS, so MNK is
+     off in normal operation and has no part in the loop's phase margin.
+   * MPSW feeds MPKD and MPCB and is off in standby (see below).
+
+   The figures below come from signoff sim swing_wake, swing_startup and
+   swing_loop at each corner on 2026-12-23. swing_loop holds the boost on by
+   setting RB to its parallel value with RBST (420 kohm).
+
+   ======  ==================  ==================  ================  ============
+   Corner  swing_wake, ns      Supply current      swing_startup,    Phase margin,
+           (code 7, code 0)    after the boost, %  ns                degrees
+   ======  ==================  ==================  ================  ============
+   tt      217, 219 (met)      0.19                253 (met)         69.9
+   ss      3374, 488           0.53                no value          72.2
+   ff      402, 218            0.06                0 (met)           70.4
+   sf      2147, 385           0.24                2293              72.3
+   fs      2938, 262           0.18                no value          72.8
+   ======  ==================  ==================  ================  ============
+
+   swing_wake is met at tt alone, and misses at ff by 1.6 ns. swing_startup
+   is met at tt and ff (VG has settled when the ramp ends). The supply
+   current after the boost (row swing_wake_boost_off) and the phase margin
+   are met at every corner. Code 0 wakes within 400 ns at every corner but
+   ss (488 ns). At ss the start-up bench gives no value because VG at code 7
+   still moves by 2.2 mV between 5.4 and 5.9 us and its tap is 13.0 mV low,
+   and at fs because the tap at code 7 is 14.2 mV low, which is the normal
+   loop's own error there (-13.9 mV in its operating point). Code 7 at 1.45 V
+   (ss, sf, fs) stays limited by MPO's headroom, which makes the boosted VG
+   differ from the normal one, so VG moves by more than 5 mV as the boost
+   fades. Against the previous circuit, the wake is shorter at tt and ff
+   (1.60 and 1.52 us before) and longer at ss, sf and fs (2.89, 0.66 and
+   2.49 us before). The normal quiescent current at code 7 rose from 8.07 to
+   8.64 uA at tt, mostly for MPKD, within the 12 uA budget. The far-end
+   levels at WL_WR (signoff sim swing_levels at tt, 2026-12-23) moved by at
+   most 2.9 mV (code 3, 1.45 V) against the run of the same deck before the
+   change, and the line error stayed at 38.4 mV at 1.45 V and 55.3 mV at
+   1.95 V. Open, listed in signoff/pending.
+
+Wider output mirror
+   MPC and MPO at W 8 instead of 4 gave more headroom at 1.45 V. The tap
+   error at code 7 fell from -10.9 to -8.9 mV at ss and from -13.9 to -5.1 mV
+   at fs, but it rose at the other corners and codes by up to 1.8 mV (ff,
+   code 7, from 4.4 to 6.2 mV), because MPO's drain-source voltage differs
+   from that of the diode-connected MPC (operating points, hand decks,
+   2026-12-23). The far-end levels at WL_WR rose by up to 2.9 mV at tt
+   (signoff sim swing_levels at tt, 2026-12-23). The wake took 263 ns at tt,
+   3318 ns at ss, 1636 ns at ff, 1937 ns at sf and 2700 ns at fs (signoff sim
+   swing_wake at each corner, 2026-12-23). MPC and MPO went back to W 4, so
+   the taps stay where they were.
+
+Longer wake timer
+   With MPO at W 8 and CWK at 1.6 pF the wake at ff was 380 ns (1193 ns at
+   sf), but the supply current 5.5 to 6 us after CE was 0.78% (ff) to 3.0%
+   (ss) above the normal bias, against 1%. With CWK at 1.15 pF it was still 1.54% at ss, and
+   the wake at ff rose to 2072 ns (signoff sim swing_wake at each corner,
+   2026-12-23). Cause: a timer capacitor tied to VDD draws its discharge
+   current from VDD, and the boost had not yet ended. An RWK of 9000 um with
+   a smaller CWK left 1.35% at tt, because WK was still at 0.46 V 5.3 us
+   after CE, which points to the resistor's own capacitance. Fix: CWK of
+   0.8 pF, which gave up the ff wake (1636 ns with MPO at W 8).
+
+Kick follower overshoot at ff
+   With MNK at W 1, the kick took VG at code 7 and ff to 1.078 V against its
+   0.970 V target, and the wake took 412 ns. At W 0.6 it took 380 ns, and
+   sf moved from 1181 to 1193 ns (hand decks of the wake bench with the
+   1.6 pF timer and MPO at W 8, 2026-12-23). Fix: W 0.6.
+
+Bias kick at wake
+   A 0.24 pF capacitor from CEB to PB, which pulls the bias node down as CE
+   rises, made the wake at code 7 slower at tt and ff (640 and 645 ns,
+   against 223 and 380 ns without it) and hardly faster at sf (1144 against
+   1193 ns), in hand decks of the wake bench with the 1.6 pF timer and MPO
+   at W 8 on 2026-12-23. It was removed.
+
+Standby leakage of the slew kick
+   With MPKD tied to VDD, the reference drew 51.9 nA in standby at ff and
+   136.6 nA at fs, against 45.5 and 118.5 nA before the change (hand decks
+   with CE low, 2026-12-23). MPKD leaked through MNKF, which holds KD low.
+   Fix: MPSW, off in standby, feeds MPKD and MPCB, so both leak through two
+   off devices. The standby current is now 0.186 nA at tt, 41.3 nA at ff
+   and 106.6 nA at fs, against 0.194, 45.5 and 118.5 nA before, and 0.081
+   against 0.078 nA at ss and sf (signoff sim swing_wake, 2026-12-23).
+
 Droop at ss (open)
    Sampled at WL_WR, the back-to-back writes at ss read about 350 mV on GWBL
    and 390 mV on GWBLB, a 45.3 mV spread against 25 mV, because the lines are

@@ -123,7 +123,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l68 lab=VSS}
 T {2 pF, holds VG while 16 followers switch} 100 520 0 0 0.2 0.2 {}
 T {cascodes} 700 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -780 0 0 {name=MPCB W=4 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -810 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 720 -810 0 1 {name=l69 lab=VDK}
 C {lab_pin.sym} 680 -780 0 0 {name=l70 lab=PB}
 C {lab_pin.sym} 720 -750 0 1 {name=l71 lab=CN}
 C {lab_pin.sym} 720 -780 0 1 {name=l72 lab=VDD}
@@ -405,39 +405,70 @@ C {lab_pin.sym} 3380 -780 0 0 {name=l_MPWK_g lab=CE}
 C {lab_pin.sym} 3420 -750 0 1 {name=l_MPWK_b lab=WK}
 C {lab_pin.sym} 3420 -780 0 1 {name=l_MPWK_k lab=VDD}
 T {charges the timer in standby} 3480 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 -660 0 0 {name=CWK W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 -660 0 0 {name=CWK W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3420 -690 0 1 {name=l_CWK_t lab=WK}
-C {lab_pin.sym} 3420 -630 0 1 {name=l_CWK_b lab=VSS}
-T {0.4 pF, with RWK a 550 ns time constant} 3500 -680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3420 -630 0 1 {name=l_CWK_b lab=VDD}
+T {0.8 pF to VDD, so that WK rises with the supply and the boost also runs at power-up. With RWK about 1.1 us, short enough that its own discharge current has ended by 5.5 us} 3500 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3420 -540 0 0 {name=RWK W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3420 -570 0 1 {name=l_RWK_t lab=WK}
 C {lab_pin.sym} 3420 -510 0 1 {name=l_RWK_b lab=WKR}
 C {lab_pin.sym} 3400 -540 0 0 {name=l_RWK_k lab=VSS}
-T {1.4 Mohm, long enough that the boost still runs at 1.45 V with a high threshold} 3500 -560 0 0 0.2 0.2 {}
+T {1.4 Mohm} 3500 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -420 0 0 {name=MNWK W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 -450 0 1 {name=l_MNWK_t lab=WKR}
 C {lab_pin.sym} 3380 -420 0 0 {name=l_MNWK_g lab=CE}
 C {lab_pin.sym} 3420 -390 0 1 {name=l_MNWK_b lab=VSS}
 C {lab_pin.sym} 3420 -420 0 1 {name=l_MNWK_k lab=VSS}
 T {starts the timer when CE rises, and cuts its current in standby} 3480 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3420 -300 0 0 {name=RBST W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3420 -300 0 0 {name=RBST W=0.35 L=570 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3420 -330 0 1 {name=l_RBST_t lab=PB}
 C {lab_pin.sym} 3420 -270 0 1 {name=l_RBST_b lab=RBSTN}
 C {lab_pin.sym} 3400 -300 0 0 {name=l_RBST_k lab=VSS}
-T {46 kohm beside RB, about 20 times the bias while WK is high} 3500 -320 0 0 0.2 0.2 {}
+T {525 kohm beside RB, five times the bias while WK is high. A larger boost runs MPO into triode at 1.45 V and moves VG when it ends} 3500 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -180 0 0 {name=MNBST W=1 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 -210 0 1 {name=l_MNBST_t lab=RBSTN}
 C {lab_pin.sym} 3380 -180 0 0 {name=l_MNBST_g lab=WK}
 C {lab_pin.sym} 3420 -150 0 1 {name=l_MNBST_b lab=RBN}
 C {lab_pin.sym} 3420 -180 0 1 {name=l_MNBST_k lab=VSS}
-T {W/L of 0.5, so that the boost fades with WK over about 200 ns instead of switching off} 3480 -200 0 0 0.2 0.2 {}
+T {W/L of 0.5, so that the boost fades with WK instead of switching off} 3480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -60 0 0 {name=MNRF W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3420 -90 0 1 {name=l_MNRF_t lab=VBP}
 C {lab_pin.sym} 3380 -60 0 0 {name=l_MNRF_g lab=WK}
 C {lab_pin.sym} 3420 -30 0 1 {name=l_MNRF_b lab=VBPF}
 C {lab_pin.sym} 3420 -60 0 1 {name=l_MNRF_k lab=VSS}
 T {shorts RF while the bias moves. LVT, so it stays on until the boost has faded} 3480 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 60 0 0 {name=CNA W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 60 0 0 {name=CNA W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 1 {name=l_CNA_t lab=NA}
 C {lab_pin.sym} 3420 90 0 1 {name=l_CNA_b lab=VSS}
-T {0.2 pF on NA, so that the NA path lags like the NB and PC path and a fading boost pushes little net current into VG} 3500 40 0 0 0.2 0.2 {}
+T {0.45 pF on NA, so that the NA path lags like the NB and PC path and a fading boost pushes little net current into VG. With 0.2 pF the wake at tt took 1.5 us} 3500 40 0 0 0.2 0.2 {}
+T {slew kick} 4200 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -780 0 0 {name=MPKD W=4 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -810 0 1 {name=l_MPKD_t lab=VDK}
+C {lab_pin.sym} 4180 -780 0 0 {name=l_MPKD_g lab=PB}
+C {lab_pin.sym} 4220 -750 0 1 {name=l_MPKD_b lab=KD}
+C {lab_pin.sym} 4220 -780 0 1 {name=l_MPKD_k lab=VDD}
+T {one reference unit} 4280 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -660 0 0 {name=MNKD W=8 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -690 0 1 {name=l_MNKD_t lab=KD}
+C {lab_pin.sym} 4180 -660 0 0 {name=l_MNKD_g lab=NA}
+C {lab_pin.sym} 4220 -630 0 1 {name=l_MNKD_b lab=VSS}
+C {lab_pin.sym} 4220 -660 0 1 {name=l_MNKD_k lab=VSS}
+T {four times the MNA current, so KD stays low until the NA side has lost most of its current. Short, to keep NA light} 4280 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -540 0 0 {name=MNKF W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -570 0 1 {name=l_MNKF_t lab=KD}
+C {lab_pin.sym} 4180 -540 0 0 {name=l_MNKF_g lab=CEB}
+C {lab_pin.sym} 4220 -510 0 1 {name=l_MNKF_b lab=VSS}
+C {lab_pin.sym} 4220 -540 0 1 {name=l_MNKF_k lab=VSS}
+T {holds KD low in standby} 4280 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -420 0 0 {name=MNK W=0.6 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -450 0 1 {name=l_MNK_t lab=VDD}
+C {lab_pin.sym} 4180 -420 0 0 {name=l_MNK_g lab=KD}
+C {lab_pin.sym} 4220 -390 0 1 {name=l_MNK_b lab=VG}
+C {lab_pin.sym} 4220 -420 0 1 {name=l_MNK_k lab=VSS}
+T {pulls VG up while the loop slews. Its gate is at VSS once the loop is near its target, so it is off in normal operation} 4280 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MPSW W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -330 0 1 {name=l_MPSW_t lab=VDD}
+C {lab_pin.sym} 4180 -300 0 0 {name=l_MPSW_g lab=CEB}
+C {lab_pin.sym} 4220 -270 0 1 {name=l_MPSW_b lab=VDK}
+C {lab_pin.sym} 4220 -300 0 1 {name=l_MPSW_k lab=VDD}
+T {supply of MPKD and MPCB, off in standby so that their leakage goes through two off devices} 4280 -320 0 0 0.2 0.2 {}
