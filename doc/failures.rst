@@ -582,6 +582,24 @@ Print step capping the time step
    614 time points. Fix: 0.1 ns in the read and write benches, 0.5 ns in the
    macro, where the reads are sampled on that grid.
 
+Whole CI run past its time limit
+   The CI run of the commits up to the control bench's toggle-flop fix did
+   not end within the two hours that CI allows, and it printed nothing after
+   the lock check, so where the time went was not seen. Against the whole CI
+   run of 2026-12-23 00:20 (56 minutes) those commits added a sixth
+   whole-macro run of about 4 GB (the calibrated bench, 680 s alone at tt),
+   the search at 1.95 V on every minimum-swing sample (34 s a sample against
+   14 s) and the CE-glitch bench. Changes: CI prints the cores and memory at
+   the start, and every ten minutes the load, the free memory, the swap in
+   use and the number of ngspice runs, so that a slow run shows why in the
+   tail of its log; the whole-macro and calibrated runs get time-outs of 100
+   and 60 minutes against 55 and 40, since one whole-macro run takes 29
+   minutes alone at tt (1740 s, signoff sim macro at tt with three other runs
+   beside it, 2026-12-23); and swing_levels skips the direct operating point,
+   which fails after 100 iterations at every code (1050 against 1151
+   iterations for the last code at tt, 1.45 V, with the same levels, signoff
+   sim runs of 2026-12-23).
+
 Two RC ramps for WL_WR (supply difference, first attempt)
    A control that timed both edges of WL_WR from RC ramps (res_generic_nd or
    res_high_po onto an LVT MOS capacitor), sensed by LVT inverters with HVT
