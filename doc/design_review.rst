@@ -209,8 +209,11 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - Rows ``swing_levels`` and ``swing_droop``, now at every corner. Done:
        both take the far-end line as WL_WR rises through 50%, and the
        minimum-swing search takes its level there too. Sampled there, the
-       line is far off its tap (R10), and the droop misses at ss (35.8 mV in
-       the whole CI run of 2026-12-23 00:20), both listed in signoff/pending.
+       line is far off its tap (R10). With the longer WL_WR lead of R13 the
+       droop meets its row at ss (21.8 mV, against 35.8 mV), but the writes
+       of 1 and 0 now differ by 23.6 to 33.4 mV at the other corners
+       (signoff sim swing_droop at every corner, 2026-12-23). Both rows are
+       listed in signoff/pending.
    * - R9
      - The minimum swing misses its goal at fs, with a sigma four times the
        receiver's offset sigma.
@@ -233,11 +236,14 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        changed, because sampled at WL_WR the line is still charging, and at
        ss no VG gives code 7 by then.
      - Rows ``swing_wake``, ``swing_startup`` and ``swing_levels`` at every
-       corner. Open, listed in signoff/pending: VG needs 1.60 us at tt and
-       2.89 us at ss after CE rises, and the line is up to 147.9 mV off its
-       tap (ss, 1.95 V), in the whole CI run of 2026-12-23 00:20. The boost ends by itself (row
-       ``swing_wake_boost_off``) and the phase margin stays at 64.9 degrees
-       or more with the boost held on.
+       corner. With a five-fold boost, a timer that also fires at power-up
+       and a slew kick, VG wakes in 217 ns at tt and starts up within 400 ns
+       at tt and ff, but needs 402 ns to 3.37 us at the other corners, and
+       the line is up to 66.3 mV off its tap (ss, 1.45 V) (signoff sim runs
+       at each corner, 2026-12-23). Open after three attempts each, listed in
+       signoff/pending. The boost ends by itself (row
+       ``swing_wake_boost_off``) and the phase margin is at least 69.9 degrees
+       with the boost held on.
    * - R11
      - The old control took 209 of 566 fJ per bit of a write.
      - moderate
@@ -355,14 +361,17 @@ not use. The cases below are what the review showed.
      - serious
      - The minimum swing is now the far-end level that the sample's VG sets
        10 ns after DRVEN, searched on the same sample at the corner's supply
-       and at 1.95 V, with the difference at WL_WR's fall printed beside it. A
-       control that times WL_WR from RC ramps is built on a branch and reads
-       512 of 512 bits at tt, but it has not been run at the other corners and
-       is not in.
+       and at 1.95 V, with the difference at WL_WR's fall printed beside it.
+       WL_WR's width now comes from a res_high_po ramp onto a MIM capacitor,
+       and its lead from clkdlybuf4s50 cells, which slow down at ss with the
+       followers. The macro reads 512 of 512 bits at every corner with it.
      - Rows ``min_swing_high_*``, their goals and ``min_swing_supply_diff``.
-       Open, listed in signoff/pending: at fs, -40 C the 1.95 V goal is
-       334.8 mV against 300 mV and the supply difference 130.8 to 164.1 mV
-       against 50 mV (30 samples, signoff sim minswing at fs, 2026-12-23).
+       The 1.95 V goal writing 1 is met with 276.7 mV. Open, listed in
+       signoff/pending after three attempts: the goal writing 0 is 305.0 mV
+       against 300 mV and the supply difference 67.2 to 144.1 mV against
+       50 mV (30 samples at sf and fs and both temperature ends, signoff sim
+       minswing, 2026-12-23), because a delay that covers the line at 1.95 V
+       breaks write_time at ss.
    * - R14
      - The swing reference follows the CE pin, so CE low between two edges at
        which it is high discharges VG while the control sees no standby.
@@ -380,8 +389,9 @@ not use. The cases below are what the review showed.
        trials and takes the power from a short whole-macro deck.
      - Rows ``write_energy_ratio``, ``supply_power`` and ``calibrated_code``.
        At tt the bench finds code 1 and latches code 2, with a ratio of 40.3%
-       and 0.72 mW (signoff sim calibrated at tt, 2026-12-23). The power row
-       is missed and listed.
+       and 0.72 mW, and takes 679 s of one core (signoff sim calibrated at
+       tt, 2026-12-23, with seven other runs beside it). The power row is
+       missed and listed.
    * - R16
      - The write benches gave the global lines no initial level, so a
        full-swing write drew less than C x VDD^2 of its own line.
