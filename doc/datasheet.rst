@@ -369,10 +369,10 @@ far-end line at WL_WR's 50% point, from the real control, at every corner.
      - 3.3 to 5.4 mV, 35.8 mV at ss
    * - VG settled after CE rises, codes 7 and 0
      - at most 400 ns
-     - 1.60 us at tt, 2.89 us at ss, 1.52 us at ff, 0.66 us at sf and 2.49 us at fs
+     - 219 ns at tt, 3.37 us at ss, 402 ns at ff, 2.15 us at sf and 2.94 us at fs
    * - Phase margin, every code, boost off and held on
      - at least 60 degrees
-     - 64.9 degrees (tt, code 0, boost held on)
+     - 69.9 degrees (tt)
 
 The line is off its tap because WL_WR opens 0.7 to 4.2 ns after DRVEN over
 the corners and supplies, while the follower's line is still charging. These
@@ -392,11 +392,14 @@ Use
 Hold CE low while the supply comes up, for at least one rising edge of CLK,
 which clears the wake counter. The cells hold no defined data until they are
 written. The first 16 cycles after CE is captured high write at full swing, so that a write on the same edge that raises CE is
-safe. Note that the swing reference takes longer than those 16 cycles to settle,
-even with its wake boost (1.60 us at tt, 2.89 us at ss, run ``swing_wake``), so low-swing writes
-must not start before that time has passed. After power-up with CE rising
-with the supply the boost does not fire, and VG needs 2.6 us after the ramp at tt and does not settle within the bench's window at ss, sf and fs (run
-``swing_startup``). Both are open items.
+safe. At tt the swing reference settles within those 16 cycles (219 ns with
+its wake boost, run ``swing_wake``), but at the other corners it needs 402 ns
+(ff) to 3.37 us (ss), so at those corners low-swing writes must not start
+before that time has passed. The boost also fires when CE rises with the
+supply, and VG has then settled within 400 ns of the ramp's end at tt and ff,
+2.3 us at sf, and not within the bench's window at ss and fs (run
+``swing_startup``). Both are open items. The runs are signoff sim runs at each
+corner of 2026-12-23.
 
 Change CODE only between writes. After a change, VG settles within the loop's
 response, which is the wake time above at the worst case.

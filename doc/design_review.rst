@@ -237,7 +237,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        ss no VG gives code 7 by then.
      - Rows ``swing_wake``, ``swing_startup`` and ``swing_levels`` at every
        corner. With a five-fold boost, a timer that also fires at power-up
-       and a slew kick, VG wakes in 217 ns at tt and starts up within 400 ns
+       and a slew kick, VG wakes in 219 ns at tt and starts up within 400 ns
        at tt and ff, but needs 402 ns to 3.37 us at the other corners, and
        the line is up to 66.3 mV off its tap (ss, 1.45 V) (signoff sim runs
        at each corner, 2026-12-23). Open after three attempts each, listed in

@@ -599,6 +599,11 @@ Whole CI run past its time limit
    which fails after 100 iterations at every code (1050 against 1151
    iterations for the last code at tt, 1.45 V, with the same levels, signoff
    sim runs of 2026-12-23).
+   The whole CI run of 2026-12-23 17:51 on a clean clone then ended in
+   71 minutes with SIGNOFF OPEN. Its load lines show 5.3 GB of swap in use
+   while the five whole-macro runs overlapped the others, with no paging
+   in a vmstat reading at 20 minutes, and all eight cores busy to the end. CI is still over the
+   60 minutes that the project holds it to.
 
 Two RC ramps for WL_WR (supply difference, first attempt)
    A control that timed both edges of WL_WR from RC ramps (res_generic_nd or
@@ -868,12 +873,15 @@ Cycle split charged the read's precharge to the write
    after it. Fix: every window starts at a rising edge, and the power window
    too, which moved the power from 0.719 to 0.715 mW.
 
-Run time over its budget (open)
-   The bench takes 18.6 minutes of CPU at tt against the 15 minutes of the
-   review's budget (same run, beside other work on the machine). The macro
-   deck takes 12.3 of them, of which the 17 preset cycles, needed because the
-   macro can take no .ic, are about 8.4. See CPU time, Calibrated bench. Open,
-   listed in signoff/pending.
+Run time over its budget
+   The bench took 18.6 minutes of CPU at tt against the 15 minutes of the
+   review's budget, in a run beside other work that filled the machine's
+   memory and swap. The macro deck took 12.3 of them, of which the 17 preset
+   cycles, needed because the macro can take no .ic, are about 8.4. See CPU
+   time, Calibrated bench. With the machine's memory not swapping, the bench
+   took 679 s at tt (signoff sim calibrated with seven other runs beside it,
+   2026-12-23) and 870.8 s in the whole CI run of 2026-12-23 17:51, inside
+   the budget, so it has left signoff/pending.
 
 Measurement scripts
 -------------------

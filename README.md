@@ -38,48 +38,48 @@ For Variability Resilient 8T SRAM", sections II and III.
 ## Results
 
 Every figure below is schematic (no layout is drawn yet, no model is built),
-and the last column names its run. All but the calibrated bench's come from the whole CI run of 2026-12-23 00:20
-on a clean clone, which took 56 minutes on 8 cores.
+and comes from the whole CI run of 2026-12-23 17:51 on a clean clone, which
+took 71 minutes on 8 cores, unless the row names another run.
 
 | Row | Limit | Result | Where | Status | Run, view |
 |---|---|---|---|---|---|
-| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 | tt | met | whole CI run of 2026-12-23 00:20, schematic |
-| The same at every corner | 512 | 512 at every corner | all five | met | whole CI run of 2026-12-23 00:20, schematic |
-| Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 2.62 ns | sf, 1.45 V, -40 C (1.35 and 1.44 ns at ss, -40 and 105 C) | met | whole CI run of 2026-12-23 00:20, schematic |
-| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.46 ns | sf, -40 C (0.69 to 1.96 ns elsewhere) | met | whole CI run of 2026-12-23 00:20, schematic |
-| NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 234.3 mV writing 1, 236.8 mV writing 0 (far-end level 10 ns after DRVEN at the found VG) | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 10:00, schematic |
-| Hold SNM, mean minus 4.5 sigma | at least 150 mV | 240 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| Write energy at the calibrated code | at most 50% of full swing | 40.34% at code 2 (640 against 1586 fJ per bit); stretch row 35% missed | tt | met | signoff sim calibrated at tt, 2026-12-23, schematic |
-| Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.715 mW at code 2 | tt | missed, listed | signoff sim calibrated at tt, 2026-12-23, schematic |
-| Standby leakage, stretch | at most 2 uA | 2.22 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-23 00:20, schematic |
-| Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 64.9 degrees | tt, code 0, boost held on | met | whole CI run of 2026-12-23 00:20, schematic |
+| Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 | tt | met | whole CI run of 2026-12-23 17:51, schematic |
+| The same at every corner | 512 | 512 at every corner | all five | met | whole CI run of 2026-12-23 17:51, schematic |
+| Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 1.45 ns | ss, 1.45 V, 105 C (1.21 ns at -40 C) | met | whole CI run of 2026-12-23 17:51, schematic |
+| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.78 ns | ss, -40 C (0.80 ns and up elsewhere) | met | whole CI run of 2026-12-23 17:51, schematic |
+| NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
+| Minimum swing, mean plus 4.5 sigma | at most 300 mV | 201.3 mV writing 1, 225.6 mV writing 0 (far-end level 10 ns after DRVEN at the found VG) | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
+| Hold SNM, mean minus 4.5 sigma | at least 150 mV | 239.8 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
+| Write energy at the calibrated code | at most 50% of full swing | 40.64% at code 2; stretch row 35% missed | tt | met | whole CI run of 2026-12-23 17:51, schematic |
+| Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.677 mW at code 2 | tt | missed, listed | whole CI run of 2026-12-23 17:51, schematic |
+| Standby leakage, stretch | at most 2 uA | 2.21 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-23 17:51, schematic |
+| Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 69.9 degrees | tt (72.8 at most elsewhere) | met | whole CI run of 2026-12-23 17:51, schematic |
 | Model against transistors, calibration logic | | not built | | listed | not run |
 
 Design-review runs of the project's own:
 
 | Case | Figure | Result | Status | Run, view |
 |---|---|---|---|---|
-| Minimum swing searched again at 1.95 V on the same samples | mean plus 4.5 sigma, at most 300 mV | 348.2 mV writing 1, 349.1 mV writing 0 | missed, listed | whole CI run of 2026-12-23 10:00, schematic |
-| The same, 1.95 V against 1.45 V, every sample | at most 50 mV | 118.2 to 181.3 mV | missed, listed | whole CI run of 2026-12-23 10:00, schematic |
-| CE low for 10 ns between two edges, then a low-swing write | the cell written | written at every corner | met | whole CI run of 2026-12-23 10:00, schematic |
-| Full-swing write from lines at VSS | drivers' energy per bit above C x VDD^2 of 330 fF | 143.3 fJ above (tt) | met | whole CI run of 2026-12-23 10:00, schematic |
-| Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 3.3 to 5.4 mV, 35.8 mV at ss | missed at ss, listed | whole CI run of 2026-12-23 00:20, schematic |
-| Absolute taps, sampled at WL_WR | line error, at most 10 mV | 5.5 mV at ff, 1.45 V, up to 147.9 mV at ss, 1.95 V | missed at 9 of 10 conditions, listed | whole CI run of 2026-12-23 00:20, schematic |
-| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -6.9 mV, settles at 90.04 mV (tt) | met, 0.04 mV inside the limit | whole CI run of 2026-12-23 00:20, schematic |
-| ASSIST low | full-swing line, at least 1.3 V | 1.69 V, cell written (tt) | met | whole CI run of 2026-12-23 00:20, schematic |
+| Minimum swing searched again at 1.95 V on the same samples | mean plus 4.5 sigma, at most 300 mV | 276.7 mV writing 1, 305.0 mV writing 0 | met writing 1, missed writing 0, listed | whole CI run of 2026-12-23 17:51, schematic |
+| The same, 1.95 V against 1.45 V, every sample | at most 50 mV | 67.2 to 144.1 mV | missed, listed | whole CI run of 2026-12-23 17:51, schematic |
+| CE low for 10 ns between two edges, then a low-swing write | the cell written | written at every corner | met | whole CI run of 2026-12-23 17:51, schematic |
+| Full-swing write from lines at VSS | drivers' energy per bit above C x VDD^2 of 330 fF | 143.5 fJ above (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
+| Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 21.8 mV at ss, 23.4 to 33.4 mV elsewhere | missed at tt, ff and sf, listed | whole CI run of 2026-12-23 17:51, schematic |
+| Absolute taps, sampled at WL_WR | line error, at most 10 mV | 11.6 mV at ff, 1.45 V, up to 68.7 mV at ff, 1.95 V | missed at every condition, listed | whole CI run of 2026-12-23 17:51, schematic |
+| Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -7.1 mV, settles at 90.93 mV (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
+| ASSIST low | full-swing line, at least 1.3 V | 1.58 V, cell written (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
 | Write energy split, code 5 | per bit | 568 fJ at tt, -40 C: global lines 202, local lines and receiver 70, rails 53, control 223, reference 21 | printed | whole CI run of 2026-12-23 00:20, schematic |
-| Local lines and receiver, the header's guard | at most 95 fJ per bit | 70.1 and 70.9 fJ at tt, -40 and 105 C; the planted header fault is caught | met | whole CI run of 2026-12-23 00:20, schematic |
-| Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.67 ns at ss, 30 samples | met | whole CI run of 2026-12-23 00:20, schematic |
-| LRBL below 300 mV before WL_RD, slack at mean minus 4.5 sigma | at least 0 | positive at every corner and both temperature ends, 20 samples each | met | whole CI run of 2026-12-23 00:20, schematic |
-| A 1-read then a 0-read in one column, 15 neighbours opposite | 2 of 2 | 2 of 2 at every corner | met | whole CI run of 2026-12-23 00:20, schematic |
-| Recovery after standby, with the wake boost | VG settled within 400 ns | 1.60 us at tt, 0.66 to 2.89 us elsewhere | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
-| Wake boost ended after settling | at most 1% above the normal bias | 0.002% or less | met | whole CI run of 2026-12-23 00:20, schematic |
-| Start-up with CE rising with the supply | VG settled within 400 ns | not settled in the bench's window at ss, sf and fs | missed, listed | whole CI run of 2026-12-23 00:20, schematic |
-| Calibrated code, one step above the lowest that writes both ways | at most 7 | 2 at tt, 1 at ss and fs | met | signoff sim calibrated at tt, ss and fs, 2026-12-23, schematic |
-| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-23 00:20, schematic |
-| WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 3.8%, the same 32 bits | met | whole CI run of 2026-12-23 00:20, schematic |
+| Local lines and receiver, the header's guard | at most 95 fJ per bit | 74.7 and 85.8 fJ at tt, -40 and 105 C; the planted header fault is caught | met | whole CI run of 2026-12-23 17:51, schematic |
+| Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
+| LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.70 ns at ss, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
+| LRBL below 300 mV before WL_RD, slack at mean minus 4.5 sigma | at least 0 | 0.24 ns at ss and more elsewhere, 20 samples at each corner and both temperature ends | met | whole CI run of 2026-12-23 17:51, schematic |
+| A 1-read then a 0-read in one column, 15 neighbours opposite | 2 of 2 | 2 of 2 at every corner | met | whole CI run of 2026-12-23 17:51, schematic |
+| Recovery after standby, with the wake boost | VG settled within 400 ns | 219 ns at tt, 402 ns at ff, 2.15 us at sf, 2.94 us at fs, 3.37 us at ss | met at tt, listed | whole CI run of 2026-12-23 17:51, schematic |
+| Wake boost ended after settling | at most 1% above the normal bias | 0.53% or less | met | whole CI run of 2026-12-23 17:51, schematic |
+| Start-up with CE rising with the supply | VG settled within 400 ns | 253 ns at tt, at the ramp's end at ff, 2.29 us at sf, no value at ss and fs | met at tt and ff, listed | whole CI run of 2026-12-23 17:51, schematic |
+| Calibrated code, one step above the lowest that writes both ways | at most 7 | 2 at tt, 1 to 2 elsewhere | met | whole CI run of 2026-12-23 17:51, schematic |
+| Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-23 17:51, schematic |
+| WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 3.0%, no bit read differently | met | whole CI run of 2026-12-23 17:51, schematic |
 
 ## Quick start
 
