@@ -363,10 +363,10 @@ far-end line at WL_WR's 50% point, from the real control, at every corner.
      - Value
    * - Line level against its tap, every code, 1.45 and 1.95 V
      - at most 10 mV
-     - 5.5 mV at ff, 1.45 V to 147.9 mV at ss, 1.95 V (38.4 and 55.3 mV at tt)
+     - 11.6 mV at ff, 1.45 V to 68.7 mV at ff, 1.95 V (38.8 and 56.5 mV at tt)
    * - Droop over back-to-back writes at code 7
      - at most 25 mV
-     - 3.3 to 5.4 mV, 35.8 mV at ss
+     - 21.8 mV at ss, 23.4 to 33.4 mV elsewhere
    * - VG settled after CE rises, codes 7 and 0
      - at most 400 ns
      - 219 ns at tt, 3.37 us at ss, 402 ns at ff, 2.15 us at sf and 2.94 us at fs
@@ -374,9 +374,9 @@ far-end line at WL_WR's 50% point, from the real control, at every corner.
      - at least 60 degrees
      - 69.9 degrees (tt)
 
-The line is off its tap because WL_WR opens 0.7 to 4.2 ns after DRVEN over
-the corners and supplies, while the follower's line is still charging. These
-rows are open and listed in signoff/pending.
+The line is off its tap because WL_WR opens while the follower's line is
+still charging. The figures in this table come from the whole CI run of
+2026-12-23 17:51. These rows are open and listed in signoff/pending.
 
 Function
 --------
