@@ -81,8 +81,9 @@ in the same column, and write time at code 5.
      - write bench
 
 The control's pulses come from the rising clock edge through the kit's delay
-cells and end at the falling edge. Its intervals, from the control bench with
-the loads of 16 columns:
+cells, except WL_WR's width, which comes from a res_high_po ramp onto a MIM
+capacitor, and end at the falling edge. Its intervals, from the control bench
+with the loads of 16 columns in the whole CI run of 2026-12-23 17:51:
 
 .. list-table::
    :header-rows: 1
@@ -95,39 +96,39 @@ the loads of 16 columns:
      - fs
    * - CLK rising to DRVEN
      - 0.99
-     - 2.56
+     - 2.55
      - 0.79
-     - 2.45
+     - 2.38
      - 1.43
    * - CLK rising to WL_WR
-     - 2.42
-     - 3.99
-     - 1.85
-     - 6.51
-     - 3.69
+     - 2.16
+     - 5.67
+     - 1.73
+     - 5.21
+     - 3.40
    * - WL_WR width
-     - 0.58
-     - 0.87
-     - 0.47
-     - 1.41
-     - 0.89
-   * - WL_WR falling to WEN
-     - 0.13
-     - 0.38
-     - 0.09
+     - 0.71
+     - 1.55
      - 0.51
-     - 0.17
+     - 1.17
+     - 0.84
+   * - WL_WR falling to WEN
+     - 0.11
+     - 0.37
+     - 0.08
+     - 0.39
+     - 0.15
    * - FULLQ settled before DRVEN
-     - 0.27
-     - 0.87
-     - 0.19
-     - 0.76
+     - 0.28
+     - 0.90
+     - 0.20
+     - 0.80
      - 0.40
    * - CLK rising to RZ
      - 1.08
-     - 2.67
+     - 2.69
      - 0.87
-     - 2.73
+     - 2.47
      - 1.62
    * - CLK rising to REN
      - 0.83
