@@ -424,3 +424,36 @@ up to 6.0%, because the 0.5 ns pulse moves by about 0.03 ns with unrelated
 netlist changes (failure log, WL_WR width at the default tolerance). The
 wider WL_WR load of this run (155 fF for 16 columns with the receiver's
 header) is the latest such change.
+
+Swing-level bench
+-----------------
+
+Each of the eight codes of the swing-level bench solves its own operating
+point, and every one of them needs gmin stepping after the direct attempt
+fails at 100 iterations. ``.option noopiter`` skips that attempt and leaves
+the figures unchanged (the same eight levels at tt, 1.45 V). The profile is
+``rusage all`` for the last code, from signoff sim swing_levels at tt, 1.45 V
+on 2026-12-23; the run before had seven other runs beside it and the run after
+three, so the elapsed times are only a guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Operating-point iterations
+     - 216
+     - 115
+   * - Accepted and rejected time points (one write cycle)
+     - 184 and 34
+     - 184 and 34
+   * - Iterations per accepted point
+     - 5.08
+     - 5.08
+   * - Load time, operating point and transient
+     - 15.9 s
+     - 14.7 s
+   * - Whole run, eight codes
+     - 222.8 s
+     - 190.6 s

@@ -209,9 +209,9 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - Rows ``swing_levels`` and ``swing_droop``, now at every corner. Done:
        both take the far-end line as WL_WR rises through 50%, and the
        minimum-swing search takes its level there too. Sampled there, the
-       line is far off its tap (R10). With the longer WL_WR lead of R13 the
+       line is far off its tap (R10). With the later WL_WR of R13 the
        droop meets its row at ss (21.8 mV, against 35.8 mV), but the writes
-       of 1 and 0 now differ by 23.6 to 33.4 mV at the other corners
+       of 1 and 0 now differ by 23.4 to 33.4 mV at the other corners
        (signoff sim swing_droop at every corner, 2026-12-23). Both rows are
        listed in signoff/pending.
    * - R9
@@ -363,7 +363,7 @@ not use. The cases below are what the review showed.
        10 ns after DRVEN, searched on the same sample at the corner's supply
        and at 1.95 V, with the difference at WL_WR's fall printed beside it.
        WL_WR's width now comes from a res_high_po ramp onto a MIM capacitor,
-       and its lead from clkdlybuf4s50 cells, which slow down at ss with the
+       and its delay after DRVEN from clkdlybuf4s50 cells, which slow down at ss with the
        followers. The macro reads 512 of 512 bits at every corner with it.
      - Rows ``min_swing_high_*``, their goals and ``min_swing_supply_diff``.
        The 1.95 V goal writing 1 is met with 276.7 mV. Open, listed in

@@ -38,14 +38,14 @@ Short receiver PMOS and the offset row
 Minimum swing at 1.95 V set by the width and the word-line gap (open)
    To find which interval the minimum swing at 1.95 V follows, the search
    deck was run by hand with pulse times set by hand, at fs and sf, -40 C,
-   with no mismatch (2026-12-23). The lead from DRVEN to WL_WR matters
+   with no mismatch (2026-12-23). The delay from DRVEN to WL_WR matters
    little, and the WL_WR width and the time from its fall to WWL matter most:
 
    .. list-table::
       :header-rows: 1
 
       * - Corner, 1.95 V, -40 C
-        - Lead
+        - DRVEN to WL_WR
         - Width
         - Fall to WWL
         - Minimum swing
@@ -692,7 +692,7 @@ WL_WR width on an RC ramp (supply difference, second and third attempts)
    is still missed, for the reason in "Minimum swing at 1.95 V set by the width
    and the word-line gap" under Write path, and stays listed. swing_levels also
    stays missed at ss, where the line now stands above its tap at 1.45 V after
-   the longer lead, and was not run at tt and ff. write_time at ss, -40 C now
+   the longer delay after DRVEN, and was not run at tt and ff. write_time at ss, -40 C now
    has 0.24 ns left.
 
 Benches
