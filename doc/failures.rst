@@ -355,6 +355,16 @@ Droop at ss (open)
    2026-12-22). tt and ff meet the row with 4.8 and 4.3 mV. Open, listed in
    signoff/pending.
 
+Writes of 1 and 0 apart at WL_WR (open)
+   With WL_WR opened after clkdlybuf4s50 cells (see "WL_WR width on an RC
+   ramp"), the droop at ss fell to 21.8 mV, but at the other corners the
+   writes of 1 and the writes of 0 now sit 23 to 33 mV apart at WL_WR, so the
+   row misses with 33.4 mV at tt, 25.8 mV at ff and 25.2 mV at sf, against
+   3.3 to 5.4 mV before (whole CI run of 2026-12-23 17:51). Each write stays
+   within 2 mV of the earlier writes of the same data, so the spread comes
+   from GWBL and GWBLB reaching different levels by WL_WR, not from VG. The
+   cause is not yet found. Open, listed in signoff/pending.
+
 Sense amplifier
 ---------------
 
