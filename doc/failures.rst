@@ -361,7 +361,8 @@ Writes of 1 and 0 apart at WL_WR (open)
    writes of 1 and the writes of 0 now sit 23 to 33 mV apart at WL_WR, so the
    row misses with 33.4 mV at tt, 25.8 mV at ff and 25.2 mV at sf, against
    3.3 to 5.4 mV before (whole CI run of 2026-12-23 17:51). Each write stays
-   within 2 mV of the earlier writes of the same data, so the spread comes
+   within about 4 mV of the other writes of the same data (signoff sim
+   swing_droop at each corner, 2026-12-23), so the spread comes
    from GWBL and GWBLB reaching different levels by WL_WR, not from VG. The
    cause is not yet found. Open, listed in signoff/pending.
 
