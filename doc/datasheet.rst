@@ -367,7 +367,7 @@ far-end line at WL_WR's 50% point, from the real control, at every corner.
      - 11.6 mV at ff, 1.45 V to 68.7 mV at ff, 1.95 V (38.8 and 56.5 mV at tt)
    * - Droop over back-to-back writes at code 7
      - at most 25 mV
-     - 21.8 mV at ss, 23.4 to 33.4 mV elsewhere
+     - 1.3 mV at tt to 4.7 mV at ss
    * - VG settled after CE rises, codes 7 and 0
      - at most 400 ns
      - 219 ns at tt, 3.37 us at ss, 402 ns at ff, 2.15 us at sf and 2.94 us at fs

@@ -210,10 +210,12 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        both take the far-end line as WL_WR rises through 50%, and the
        minimum-swing search takes its level there too. Sampled there, the
        line is far off its tap (R10). With the later WL_WR of R13 the
-       droop meets its row at ss (21.8 mV, against 35.8 mV), but the writes
-       of 1 and 0 now differ by 23.4 to 33.4 mV at the other corners
-       (signoff sim swing_droop at every corner, 2026-12-23). Both rows are
-       listed in signoff/pending.
+       droop met its row at ss (21.8 mV, against 35.8 mV), but the writes
+       of 1 and 0 differed by 23.4 to 33.4 mV at the other corners, because
+       the toggling delay line was slower rising than falling. With the
+       edge turned inside it, the droop is 1.3 to 4.7 mV at every corner
+       (signoff sim swing_droop at every corner, 2026-12-23), and the row
+       is met. swing_levels is still listed in signoff/pending.
    * - R9
      - The minimum swing misses its goal at fs, with a sigma four times the
        receiver's offset sigma.

@@ -348,23 +348,38 @@ Standby leakage of the slew kick
    and 106.6 nA at fs, against 0.194, 45.5 and 118.5 nA before, and 0.081
    against 0.078 nA at ss and sf (signoff sim swing_wake, 2026-12-23).
 
-Droop at ss (open)
+Droop at ss
    Sampled at WL_WR, the back-to-back writes at ss read about 350 mV on GWBL
    and 390 mV on GWBLB, a 45.3 mV spread against 25 mV, because the lines are
    still rising when WL_WR opens (run of the swing_droop deck at ss on
-   2026-12-22). tt and ff meet the row with 4.8 and 4.3 mV. Open, listed in
-   signoff/pending.
+   2026-12-22). tt and ff met the row with 4.8 and 4.3 mV. The later WL_WR of
+   "WL_WR width on an RC ramp" brought ss to 21.8 mV, and the levelled delay
+   line of the next entry to 4.7 mV.
 
-Writes of 1 and 0 apart at WL_WR (open)
+Writes of 1 and 0 apart at WL_WR
    With WL_WR opened after clkdlybuf4s50 cells (see "WL_WR width on an RC
    ramp"), the droop at ss fell to 21.8 mV, but at the other corners the
-   writes of 1 and the writes of 0 now sit 23 to 33 mV apart at WL_WR, so the
-   row misses with 33.4 mV at tt, 25.8 mV at ff and 25.2 mV at sf, against
-   3.3 to 5.4 mV before (whole CI run of 2026-12-23 17:51). Each write stays
+   writes of 1 and the writes of 0 sat 23 to 33 mV apart at WL_WR, so the
+   row missed with 33.4 mV at tt, 25.8 mV at ff and 25.2 mV at sf, against
+   3.3 to 5.4 mV before (whole CI run of 2026-12-23 17:51). Each write stayed
    within about 4 mV of the other writes of the same data (signoff sim
-   swing_droop at each corner, 2026-12-23), so the spread comes
-   from GWBL and GWBLB reaching different levels by WL_WR, not from VG. The
-   cause is not yet found. Open, listed in signoff/pending.
+   swing_droop at each corner, 2026-12-23).
+
+   Cause: the write delay line toggles, so a write of 1 travels it as a
+   rising edge and the next write as a falling one, and the delay cells are
+   slower rising than falling. At tt, dlygate4sd1 rises in 122 ps and falls
+   in 257 ps, each clkdlybuf4s50 rises in 375 ps and falls in about 310 ps,
+   and the last one, loaded by the width buffer and the XOR, in 494 and 393 ps
+   (hand deck of the chain at tt, 2026-12-23). A hand run of the droop deck at
+   tt with more nodes saved showed WL_WR opening 1.50 ns after DRVEN on the
+   writes of 1 and 1.24 ns after it on the writes of 0, with DRVEN itself
+   within 32 ps. The writes of 0 therefore saw the line 0.26 ns less charged.
+
+   Fix (third attempt at the row): two inv_1 cells turn the edge inside setup1
+   and setup2, so every write crosses two delay cells rising and two falling.
+   WL_WR now opens within 30 ps on both writes at tt, and the droop is 1.3 mV
+   at tt, 4.7 mV at ss, 3.4 mV at ff, 3.6 mV at sf and 2.4 mV at fs (signoff
+   sim swing_droop at each corner, 2026-12-23), against 25 mV.
 
 Sense amplifier
 ---------------

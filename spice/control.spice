@@ -64,10 +64,16 @@ xfullq full_drive VSS VSS VDD VDD FULLQ sky130_fd_sc_hd__buf_4
 * write_drive holds off DRVEN until FULLQ has settled. The setup cells and
 * write_open let the global lines charge before WLWR opens, and clkdlybuf4s50
 * is used there because it slows down at ss together with the followers.
+* The line toggles, so one write travels it as a rising edge and the next as a
+* falling one. The two inverters turn the edge inside setup1 and setup2, which
+* levels the rising and falling delays, because alternate writes otherwise
+* opened WLWR 0.26 ns apart at tt and charged the lines to different levels.
 xwrite_drive write_toggle VSS VSS VDD VDD write_drive sky130_fd_sc_hd__dlygate4sd1_1
-xwrite_setup1 write_drive VSS VSS VDD VDD write_setup1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwrite_turn write_drive VSS VSS VDD VDD write_turned sky130_fd_sc_hd__inv_1
+xwrite_setup1 write_turned VSS VSS VDD VDD write_setup1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwrite_setup2 write_setup1 VSS VSS VDD VDD write_setup2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwrite_setup3 write_setup2 VSS VSS VDD VDD write_setup3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwrite_return write_setup2 VSS VSS VDD VDD write_returned sky130_fd_sc_hd__inv_1
+xwrite_setup3 write_returned VSS VSS VDD VDD write_setup3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwrite_open write_setup3 VSS VSS VDD VDD write_open sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * time the WLWR width on an RC ramp, buf_2 into the resistor, buf_1 sensing
