@@ -82,8 +82,11 @@ in the same column, and write time at code 5.
 
 The control's pulses come from the rising clock edge through the kit's delay
 cells, except WL_WR's width, which comes from a res_high_po ramp onto a MIM
-capacitor, and end at the falling edge. Its intervals, from the control bench
-with the loads of 16 columns in the whole CI run of 2026-12-23 17:51:
+capacitor, and end at the falling edge. Its intervals come from the control
+bench with the loads of 16 columns. The write rows are from signoff sim control
+at each corner on 2026-12-23, after the write delay line was levelled for
+rising and falling edges, and the read rows from the whole CI run of
+2026-12-23 17:51:
 
 .. list-table::
    :header-rows: 1
@@ -95,40 +98,40 @@ with the loads of 16 columns in the whole CI run of 2026-12-23 17:51:
      - sf
      - fs
    * - CLK rising to DRVEN
-     - 0.99
-     - 2.55
-     - 0.79
-     - 2.38
-     - 1.43
-   * - CLK rising to WL_WR
-     - 2.16
-     - 5.67
-     - 1.73
-     - 5.21
-     - 3.40
-   * - WL_WR width
-     - 0.71
-     - 1.55
-     - 0.51
-     - 1.17
-     - 0.84
-   * - WL_WR falling to WEN
-     - 0.11
-     - 0.37
-     - 0.08
-     - 0.39
-     - 0.15
-   * - FULLQ settled before DRVEN
-     - 0.28
-     - 0.90
-     - 0.20
+     - 1.00
+     - 2.57
      - 0.80
+     - 2.38
+     - 1.44
+   * - CLK rising to WL_WR
+     - 2.35
+     - 6.20
+     - 1.87
+     - 5.94
+     - 3.68
+   * - WL_WR width
+     - 0.70
+     - 1.53
+     - 0.50
+     - 1.18
+     - 0.83
+   * - WL_WR falling to WEN
+     - 0.13
+     - 0.37
+     - 0.09
+     - 0.38
+     - 0.17
+   * - FULLQ settled before DRVEN
+     - 0.29
+     - 0.94
+     - 0.20
+     - 0.78
      - 0.40
    * - CLK rising to RZ
      - 1.08
      - 2.69
      - 0.87
-     - 2.47
+     - 2.44
      - 1.62
    * - CLK rising to REN
      - 0.83
