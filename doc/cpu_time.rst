@@ -145,8 +145,8 @@ The transistor count of each block, counted by expanding the netlists
      - Transistors
      - In the macro
    * - control
-     - 1,174 (about 1,300 before)
-     - 1,174
+     - 846 (1,190 with a device for each finger of the kit's drivers)
+     - 846
    * - row_decoder
      - 376
      - 376
@@ -158,7 +158,7 @@ The transistor count of each block, counted by expanding the netlists
      - 4,208
    * - macro
      -
-     - 5,898
+     - 5,570
 
 Most of a cycle's points still fall in the 4 ns after the rising clock edge,
 where the control's delay cells switch in sequence, and in the first ns after
@@ -457,3 +457,163 @@ three, so the elapsed times are only a guide.
    * - Whole run, eight codes
      - 222.8 s
      - 190.6 s
+
+Fingered drivers in the control
+-------------------------------
+
+The control's buffers (buf_4, buf_8, buf_16 and clkbuf_8) and its three
+xor2_2 gates are subcircuits of the control's own netlist, in
+spice/control.spice above the control. Each group of parallel fingers in the
+kit's cell is one device there, at the kit's finger width and length, repeated
+with ``m`` and ``mult``. The model bin, the corner shift and the mismatch are
+therefore those of the kit's cell. A single device of the total width with
+``nf`` was tried first and dropped, because the models scale their shift of
+Vth with the width of the instance, which made a buf_8 into 190 fF 5.6% faster
+at ss. Like the kit's cells, the devices have no junction areas. On a small
+deck that drives each kit cell and its copy from one input, the delays agree
+to five digits at tt and at ss, and the waveforms to 0.2 uV.
+
+The control keeps 846 transistor instances of its 1,190 fingers. The figures
+below come from ``signoff sim signoff/polarbias.toml control`` at tt and at
+ss, and ``signoff sim signoff/polarbias.toml lrbl --corner tt --samples 2``,
+all with ``-j 1`` on 2026-12-23, before and after the change. The profile is
+``rusage all`` from a copy of the control bench's deck at tt, run by hand
+through the same start-up file. Every run had one other run of the same
+change beside it, and other work shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Transistor instances of the control
+     - 1,190
+     - 846
+   * - Circuit equations of the control bench
+     - 6,273
+     - 4,553
+   * - Accepted and rejected time points, control bench at tt
+     - 11,609 and 1,922
+     - 11,584 and 1,914
+   * - Newton iterations, control bench at tt
+     - 50,849
+     - 50,693
+   * - Load, factor and solve time, control bench at tt
+     - 201.7, 42.2 and 21.6 s
+     - 131.4, 24.4 and 12.0 s
+   * - Analysis time, control bench at tt
+     - 289.0 s
+     - 185.1 s
+   * - Memory of the control bench (ngspice program size)
+     - 755 MB
+     - 533 MB
+   * - CPU time of signoff sim control at tt
+     - 311 s
+     - 191 s
+   * - CPU time of signoff sim control at ss
+     - 275 s
+     - 199 s
+   * - CPU time of signoff sim lrbl at tt, 2 samples at two temperatures
+     - 75 s
+     - 46 s
+   * - Analysis and load time of those four lrbl runs
+     - 60.2 and 26.6 s
+     - 35.3 and 18.6 s
+
+The time points and iterations are unchanged, so the saving is in the time
+per iteration, 5.7 ms before and 3.7 ms after. One lrbl run before the change
+took 24.5 s of analysis against about 12 s for the others, because more work
+shared the machine at that moment.
+
+All 409 checks of the control bench pass at tt and at ss before and after.
+Of its 41 printed figures, 30 at tt and 36 at ss moved by less than 0.1%.
+The ones that moved by more are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss, before
+     - ss, after
+   * - w_wlwr_ns
+     - 0.7145
+     - 0.6872 (-3.8%)
+     - 1.5470
+     - 1.5477
+   * - t_wen_ns
+     - 0.1105
+     - 0.1486 (+35%)
+     - 0.3660
+     - 0.3699 (+1.1%)
+   * - fullq_lead_ns
+     - 0.2813
+     - 0.2820 (+0.2%)
+     - 0.9027
+     - 0.9027
+   * - t_wlrd_ns
+     - 1.1103
+     - 1.1073 (-0.3%)
+     - 1.7490
+     - 1.7490
+   * - t_sae_ns
+     - 2.3991
+     - 2.3931 (-0.3%)
+     - 3.3746
+     - 3.3746
+   * - wlrd_after_sae_ns
+     - 0.3584
+     - 0.3542 (-1.2%)
+     - 0.1771
+     - 0.1771
+   * - rz_lead_ns
+     - 0.4515
+     - 0.4515
+     - 1.4723
+     - 1.4761 (+0.3%)
+   * - edge_wlwr_ps
+     - 167.7
+     - 170.6 (+1.7%)
+     - 435.2
+     - 434.8 (-0.1%)
+   * - edge_wen_ps
+     - 97.6
+     - 96.9 (-0.7%)
+     - 251.7
+     - 247.0 (-1.9%)
+   * - edge_ren_ps
+     - 96.7
+     - 97.7 (+1.0%)
+     - 243.6
+     - 243.6
+   * - edge_sae_ps
+     - 434.9
+     - 436.0 (+0.3%)
+     - 1147.6
+     - 1147.6
+   * - energy_cycle1_pj
+     - 0.6248
+     - 0.5880 (-5.9%)
+     - 0.3513
+     - 0.3996 (+13.8%)
+
+These moves come from the solver, not from the drivers. With fewer devices
+the truncation error picks other time steps at trtol=2, and the 0.5 ns WL_WR
+pulse moves by about 0.03 ns with any change of the netlist (failure log,
+WL_WR width at trtol=2). t_wen_ns is the short gap from WL_WR falling to WEN
+rising, so it carries that move. The same two decks at trtol=1 (hand runs at
+tt) gave w_wlwr_ns 0.6891 and 0.6928 and t_wen_ns 0.1144 and 0.1060, which
+is as far apart as trtol=1 is from trtol=2 on the old netlist. The standby
+energy of cycle 1 depends on the state in which the operating point leaves
+the counter flops, which no initial condition sets. Before the change count0
+started at 1 and was cleared in cycle 1, and after the change it started
+at 0. The write and read energies agree within 0.1%.
+
+The lrbl samples draw their mismatch in netlist order, so with fewer devices
+in the control the same seed gives other draws, and the sample figures are
+not comparable one by one (t_lrbl_ns 0.2549 and 0.2651 in sample 1 at
+-40 C). The lrbl deck with mismatch off gave t_wlrd 3.0586 and 3.0385 ns at
+trtol=2, and 3.01759 and 3.01763 ns at trtol=1 with a 5 ps step limit, so the
+two netlists agree once the time steps are small.
