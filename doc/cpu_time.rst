@@ -617,3 +617,11 @@ not comparable one by one (t_lrbl_ns 0.2549 and 0.2651 in sample 1 at
 -40 C). The lrbl deck with mismatch off gave t_wlrd 3.0586 and 3.0385 ns at
 trtol=2, and 3.01759 and 3.01763 ns at trtol=1 with a 5 ps step limit, so the
 two netlists agree once the time steps are small.
+
+On the whole macro the saving is smaller, because the control held about a
+fifth of the macro's transistors. The ``macro_tolerance`` bench at tt (``signoff sim`` after
+the change, and before it a copy of that deck with the old control, run by
+hand on 2026-12-23) took 405 s of analysis before and 380 s after, and
+ngspice held 4.08 GB before and 3.85 GB after. Its WL_WR error between
+trtol=2 and trtol=1 was 3.0% before and 3.8% after, within the 5% row, and
+both tolerances read the same 32 bits in both runs.
