@@ -145,8 +145,8 @@ The transistor count of each block, counted by expanding the netlists
      - Transistors
      - In the macro
    * - control
-     - 846 (1,190 with a device for each finger of the kit's drivers)
-     - 846
+     - 850 (1,194 with a device for each finger of the kit's drivers)
+     - 850
    * - row_decoder
      - 376
      - 376
@@ -158,19 +158,19 @@ The transistor count of each block, counted by expanding the netlists
      - 4,208
    * - macro
      -
-     - 5,570
+     - 5,574
 
 Most of a cycle's points still fall in the 4 ns after the rising clock edge,
 where the control's delay cells switch in sequence, and in the first ns after
-the falling edge, where the pulses end. The control's large drivers (buf_8,
-buf_16, xor2_2) count each finger as a transistor, so the control is no
-smaller than before. At the default trtol of 7 the run would need about 95
+the falling edge, where the pulses end. The control's large drivers (buf_4,
+buf_8, buf_16, clkbuf_8, xor2_2) are now copies of the kit's cells with one
+device for each group of equal fingers (see Fingered drivers in the control).
+At the default trtol of 7 the run would need about 95
 accepted points a cycle, but WL_WR then drifts by up to 60% from its width at
 trtol=1, so the benches that hold the control run at trtol=2. The 15-minute
 budget is missed and listed in signoff/pending (macro-run-time). The rest of
 the gap is in the iterations per point and in the time per iteration, which
-falls only with fewer transistors in the control's drivers and in the column
-periphery.
+falls only with fewer devices in the control and in the column periphery.
 
 Minimum-swing timing deck
 -------------------------

@@ -507,7 +507,9 @@ Whole-macro run time (missed, third attempt)
    rising clock edge. At the default trtol the run would need about 95 points
    a cycle, but WL_WR then drifts by up to 60%. The function rows are now met
    in CI at every corner, and the budget stays listed under macro-run-time
-   with its profile in CPU time, Whole-macro run.
+   with its profile in CPU time, Whole-macro run. The drivers have since been
+   copied with one device for each group of fingers, which leaves the control
+   850 devices (CPU time, Fingered drivers in the control).
 
 Sixteen bits lost at sf at trtol=3
    With WL_WR widened, the whole-macro run at sf and trtol=3 read 496 of 512
