@@ -66,7 +66,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 + v(xpath.xcontrol.xread_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xread_toggle.a_891_413#)=0
 
 * trtol=2 as in the macro bench
-.option trtol=2
+.option trtol=2 klu
 
 .control
 save v(vdd) v(xpath.vg) v(xpath.wlwr) v(xpath.gwbl0) v(xpath.xslice.xcell0.q)
@@ -102,6 +102,7 @@ let written = (q_before lt half) and (q_after gt half)
 echo "ce_glitch_vg_drop_mv = $&vg_drop_mv"
 echo "ce_glitch_line_mv = $&line_mv"
 echo "ce_glitch_written = $&written"
+rusage all
 quit 0
 .endc
 .end

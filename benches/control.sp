@@ -330,5 +330,6 @@ echo checks_ok = $&checks_ok
 echo checks_total = $&checks_total
 let checks_failed = checks_total - checks_ok
 echo checks_failed = $&checks_failed
+rusage all
 .endc
 .end

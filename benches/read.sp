@@ -219,5 +219,6 @@ meas tran q_one find v(q0) at=25n
 meas tran q_zero find v(q0) at=50n
 let reads = (q_one gt half) + (q_zero lt half)
 echo "reads_ok = $&reads"
+rusage all
 .endc
 .end

@@ -100,5 +100,6 @@ meas tran leak_vref avg i(vref) from=100n to=200n
 let leak = abs(leak_vdd) + abs(leak_vbp) + abs(leak_vbn) + abs(leak_vref)
 let leak_ua = leak * 1e6
 echo "leak_ua = $&leak_ua"
+rusage all
 .endc
 .end

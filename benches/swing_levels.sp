@@ -76,7 +76,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 
 * trtol=2 as in the macro bench. The operating point of every code needs gmin
 * stepping, so noopiter skips the direct attempt, which fails after 100 iterations.
-.option trtol=2 noopiter
+.option trtol=2 noopiter klu
 
 .control
 save xpath.drven xpath.wlwr xpath.gwbl0 vbp vdd

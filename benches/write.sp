@@ -121,6 +121,7 @@ echo "energy_rails_fj = $&e_rails_fj"
 echo "energy_control_fj = $&e_control_fj"
 echo "energy_reference_fj = $&e_reference_fj"
 echo "energy_write_fj = $&e_write_fj"
+rusage all
 
 .endc
 .end

@@ -65,7 +65,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 + v(xpath.xcontrol.xdone.a_1059_315#)=0 v(xpath.xcontrol.xdone.a_891_413#)={vdd}
 
 * trtol=2 as in the macro bench
-.option trtol=2
+.option trtol=2 klu
 
 .control
 * sequence 0 at code 5: low-swing writes, ASSIST low, low swing after full swing
@@ -194,6 +194,7 @@ let full_then_low_start_mv = start_low * 1000
 let full_then_low_line_mv = line_low * 1000
 echo "full_then_low_start_mv = $&full_then_low_start_mv"
 echo "full_then_low_line_mv = $&full_then_low_line_mv"
+rusage all
 quit 0
 .endc
 .end
