@@ -457,3 +457,103 @@ three, so the elapsed times are only a guide.
    * - Whole run, eight codes
      - 222.8 s
      - 190.6 s
+
+Sparse solver on the remaining benches
+--------------------------------------
+
+The benches below were run once at tt with ngspice's default sparse solver
+and once with KLU added to their ``.option`` line, and every printed figure of
+the two runs was compared. KLU is kept only where no figure moved by more than
+0.5% of its value, or by more than 0.1 ps for a time or 0.2 mV for a level if
+that is larger. The CPU time is the user time of the whole ``signoff sim``
+command at tt on 2026-12-23, with one other run beside it. The largest change
+is the figure that moved most against that tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs at tt)
+     - CPU time, sparse
+     - CPU time, KLU
+     - Largest figure change
+     - KLU kept
+   * - swing_levels (1.45 V and 1.95 V)
+     - 508 s
+     - 338 s
+     - none, every figure identical
+     - yes
+   * - write_modes
+     - 476 s
+     - 300 s
+     - e_full_column 0.03%
+     - yes
+   * - ce_glitch
+     - 109 s
+     - 62 s
+     - ce_glitch_vg_drop_mv, 15.809 to 15.817 mV
+     - yes
+   * - lrbl (2 samples at -40 C and 105 C)
+     - 57 s
+     - 43 s
+     - t_rwl of sample 2 at -40 C, 2.146 to 2.159 ns (0.62%)
+     - no
+   * - swing_droop
+     - 330 s
+     - 161 s
+     - droop_mv, 33.45 to 31.86 mV (4.7%)
+     - no
+   * - control
+     - 317 s
+     - 279 s
+     - energy_cycle1_pj, 0.625 to 0.588 pJ (5.9%), and wlrd_after_sae_ns, 0.358 to 0.374 ns
+     - no
+   * - write (-40 C and 105 C)
+     - 330 s
+     - 152 s
+     - energy_local_fj at 105 C, 85.76 to 84.79 fJ (1.1%)
+     - no
+   * - read (three temperatures)
+     - 173 s
+     - 131 s
+     - t_access_ns at 105 C, 1.048 to 1.085 ns (3.6%)
+     - no
+   * - standby
+     - 222 s
+     - 75 s
+     - leak_ua, 0.0124 to 0.0117 uA (5.2%)
+     - no
+
+The swing-level bench was also run at ss before and after (signoff sim
+swing_levels at ss, 2026-12-23). Its CPU time fell from 714 s to 389 s, and
+the largest change was 0.17 mV in line_err_mv at 1.95 V. Adding ``bypass=1``
+to the swing-level bench moved line_err_mv at tt, 1.95 V by 0.39 mV and made
+the run slower (374 s), so it was not kept. On the write-mode bench
+``bypass=1`` cut the CPU time to 238 s but moved full_then_low_line_mv by
+0.9 mV and line_after_full_mv by 1.4 mV, so it was not kept there either.
+
+The swing_wake, swing_startup, sense, sa_offset, lwr_offset and swing_loop
+benches have not been run with KLU and still use the sparse solver. The
+swing_loop bench runs an AC analysis and no noise analysis, and KLU on it has
+not been tried.
+
+Every bench that moved also started from another operating point. The two
+solvers reach the operating point by different paths (KLU mostly through gmin
+stepping), and flops and bit cells that are not set by ``.ic`` settle in
+either of their states or between them. The figures then follow the solver.
+Some examples:
+
+- In the lrbl run that moved, the sparse solver left COUNT0, COUNT3 and DONE
+  between the rails (0.34 V, 0.50 V and 0.55 V) and the address flops high,
+  while KLU put them all at 0.
+- In the control and droop benches the address flops and part of the
+  control's counter start at the other level.
+- In the read bench at 105 C, KLU left the data outputs (Q0 to Q15) at 0.81 V.
+- In the standby bench the sparse solver left bit cells of column 0 with Q and
+  QB both at 0.83 V, and KLU put them at full levels, so the leakage measured
+  from 100 ns on comes from other stored data.
+
+These benches keep the sparse solver. KLU can be tried on them again once
+their initial states are set by ``.ic``, because their figures then no longer
+depend on where the operating point lands. The droop bench's swings moved by
+up to 1.7 mV each, so its droop figure is sensitive to that start to about
+2 mV.
