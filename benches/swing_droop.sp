@@ -75,7 +75,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 + v(xpath.gwbl15)=0 v(xpath.gwblb15)=0 v(xpath.xline15.gwbl_near)=0 v(xpath.xline15.gwblb_near)=0
 
 * trtol=2 as in the macro bench
-.option trtol=2
+.option trtol=2 klu
 
 .control
 save xpath.drven xpath.wlwr xpath.gwbl0 xpath.gwblb0 vdd

@@ -67,7 +67,7 @@ xpath clk ce we full assist a0 a1 a2 a3 d code2 code1 code0 vbp vbn
 + v(xpath.xcontrol.xread_toggle.a_1059_315#)={vdd} v(xpath.xcontrol.xread_toggle.a_891_413#)=0
 
 * trtol=2 as in the macro bench
-.option trtol=2
+.option trtol=2 klu
 
 .control
 tran 0.1n 81n

@@ -720,7 +720,15 @@ Some examples:
   QB both at 0.83 V, and KLU put them at full levels, so the leakage measured
   from 100 ns on comes from other stored data.
 
-These benches keep the sparse solver. KLU can be tried on them again once
+The write and droop benches were then moved to KLU as well, because their
+moves come only from those start states, and the time halves. The write bench
+at ss now takes 90 s of analysis a run (write_time 2.779 ns at -40 C, as
+with the sparse solver), and at tt write_time is 1.167 ns and the local write
+energy 84.3 fJ against 85.8 fJ. The droop bench at ss takes 186 s against
+397 s and gives 4.6 mV against 4.7 mV (signoff sim write at tt and ss and
+signoff sim swing_droop at ss, 2026-12-23, with the levelled delay line).
+
+The other benches keep the sparse solver. KLU can be tried on them again once
 their initial states are set by ``.ic``, because their figures then no longer
 depend on where the operating point lands. The droop bench's swings moved by
 up to 1.7 mV each, so its droop figure is sensitive to that start to about
