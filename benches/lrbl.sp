@@ -58,10 +58,12 @@ xothers wlwr drven fullq rz biasen pchl rden wlrd pchgb sae
 + v(xslice.xcell14.q)=0 v(xslice.xcell14.qb)={vdd}
 + v(xslice.xcell15.q)=0 v(xslice.xcell15.qb)={vdd}
 
-* start the read toggle flop at 0, because an operating point that left it
+* start both toggle flops at 0, because an operating point that left one
 * half way let its delay line ripple through the first read (one sample in 20
-* at ff, 105 C raised WL_RD before RWL)
+* at ff, 105 C raised WL_RD before RWL), and one that left the write toggle
+* apart from its latch held WEN high, so that row 0 was written as it was read
 .ic v(xcontrol.xread_toggle.a_1059_315#)={vdd} v(xcontrol.xread_toggle.a_891_413#)=0
++ v(xcontrol.xwrite_toggle.a_1059_315#)={vdd} v(xcontrol.xwrite_toggle.a_891_413#)=0
 
 * trtol=2 as in the macro bench
 .option trtol=2
