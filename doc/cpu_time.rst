@@ -145,8 +145,8 @@ The transistor count of each block, counted by expanding the netlists
      - Transistors
      - In the macro
    * - control
-     - 850 (1,194 with a device for each finger of the kit's drivers)
-     - 850
+     - 866 (1,210 with a device for each finger of the kit's drivers)
+     - 866
    * - row_decoder
      - 376
      - 376
@@ -158,7 +158,7 @@ The transistor count of each block, counted by expanding the netlists
      - 4,208
    * - macro
      -
-     - 5,574
+     - 5,590
 
 Most of a cycle's points still fall in the 4 ns after the rising clock edge,
 where the control's delay cells switch in sequence, and in the first ns after

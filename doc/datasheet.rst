@@ -85,8 +85,8 @@ cells, except WL_WR's width, which comes from a res_high_po ramp onto a MIM
 capacitor, and end at the falling edge. Its intervals come from the control
 bench with the loads of 16 columns. The write rows are from signoff sim control
 at each corner on 2026-12-23, after the write delay line was levelled for
-rising and falling edges, and the read rows from the whole CI run of
-2026-12-23 17:51:
+rising and falling edges and lengthened by two clkdlybuf4s15 cells, and the
+read rows from the whole CI run of 2026-12-23 17:51:
 
 .. list-table::
    :header-rows: 1
@@ -100,27 +100,27 @@ rising and falling edges, and the read rows from the whole CI run of
    * - CLK rising to DRVEN
      - 1.00
      - 2.57
-     - 0.80
+     - 0.79
      - 2.38
      - 1.44
    * - CLK rising to WL_WR
-     - 2.35
-     - 6.20
-     - 1.87
-     - 5.94
-     - 3.68
+     - 2.59
+     - 6.85
+     - 2.05
+     - 6.47
+     - 4.08
    * - WL_WR width
-     - 0.70
+     - 0.72
      - 1.53
      - 0.50
-     - 1.18
+     - 1.16
      - 0.83
    * - WL_WR falling to WEN
-     - 0.13
+     - 0.11
      - 0.37
      - 0.09
-     - 0.38
-     - 0.17
+     - 0.39
+     - 0.18
    * - FULLQ settled before DRVEN
      - 0.29
      - 0.94
@@ -131,7 +131,7 @@ rising and falling edges, and the read rows from the whole CI run of
      - 1.08
      - 2.69
      - 0.87
-     - 2.44
+     - 2.47
      - 1.62
    * - CLK rising to REN
      - 0.83
@@ -370,7 +370,7 @@ far-end line at WL_WR's 50% point, from the real control, at every corner.
      - 11.6 mV at ff, 1.45 V to 68.7 mV at ff, 1.95 V (38.8 and 56.5 mV at tt)
    * - Droop over back-to-back writes at code 7
      - at most 25 mV
-     - 1.3 mV at tt to 4.7 mV at ss
+     - 1.5 mV at sf to 4.7 mV at ff
    * - VG settled after CE rises, codes 7 and 0
      - at most 400 ns
      - 219 ns at tt, 3.37 us at ss, 402 ns at ff, 2.15 us at sf and 2.94 us at fs

@@ -213,7 +213,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
        droop met its row at ss (21.8 mV, against 35.8 mV), but the writes
        of 1 and 0 differed by 23.4 to 33.4 mV at the other corners, because
        the toggling delay line was slower rising than falling. With the
-       edge turned inside it, the droop is 1.3 to 4.7 mV at every corner
+       edge turned inside it, the droop is 1.5 to 4.7 mV at every corner
        (signoff sim swing_droop at every corner, 2026-12-23), and the row
        is met. swing_levels is still listed in signoff/pending.
    * - R9

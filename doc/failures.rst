@@ -354,7 +354,7 @@ Droop at ss
    still rising when WL_WR opens (run of the swing_droop deck at ss on
    2026-12-22). tt and ff met the row with 4.8 and 4.3 mV. The later WL_WR of
    "WL_WR width on an RC ramp" brought ss to 21.8 mV, and the levelled delay
-   line of the next entry to 4.7 mV.
+   line of the next entry to 3.8 mV.
 
 Writes of 1 and 0 apart at WL_WR
    With WL_WR opened after clkdlybuf4s50 cells (see "WL_WR width on an RC
@@ -377,9 +377,35 @@ Writes of 1 and 0 apart at WL_WR
 
    Fix (third attempt at the row): two inv_1 cells turn the edge inside setup1
    and setup2, so every write crosses two delay cells rising and two falling.
-   WL_WR now opens within 30 ps on both writes at tt, and the droop is 1.3 mV
+   WL_WR now opens within 30 ps on both writes at tt, and the droop was 1.3 mV
    at tt, 4.7 mV at ss, 3.4 mV at ff, 3.6 mV at sf and 2.4 mV at fs (signoff
-   sim swing_droop at each corner, 2026-12-23), against 25 mV.
+   sim swing_droop at each corner, 2026-12-23), against 25 mV. With the two
+   clkdlybuf4s15 cells added after it (see "Code-0 line after a full-swing
+   write, levelled delay line") and KLU, it is 2.2 mV at tt, 3.8 mV at ss,
+   4.7 mV at ff, 1.5 mV at sf and 2.8 mV at fs (signoff sim swing_droop at
+   each corner, 2026-12-23).
+
+Row 0 written during the LRBL read
+   In the whole CI run of 2026-12-23 22:38, sample 18 of the lrbl bench at
+   ff, 105 C gave no LRBL fall. The cell holding 1 flipped to 0 at 1.7 ns,
+   before RWL rose, because the operating point had left the control's write
+   toggle apart from its latch, so WEN sat high from the start and WWL0 rose
+   as soon as the address flops selected row 0, with the write lines at VSS
+   (hand run of that sample's deck, 2026-12-23). The bench set only the read
+   toggle. The fingered drivers had changed the netlist and with it the
+   operating point that the solver found. Fix: the write toggle starts at 0
+   as well. All 60 runs at ff then gave a value (signoff sim lrbl at ff,
+   30 samples, 2026-12-23).
+
+Code-0 line after a full-swing write, levelled delay line
+   With the write delay line levelled by two inverters, the line of the
+   code-0 write after a full-swing write reached 88.1 mV at WL_WR against at
+   least 90 mV (whole CI run of 2026-12-23 22:38), against 90.9 mV before
+   (signoff sim write_modes at tt, 2026-12-23). That write travels the line
+   as a rising edge, which the levelling had made about 0.1 ns faster. One
+   clkdlybuf4s15_1, which rises and falls in about 130 ps alike at tt, gave
+   90.3 mV. Fix: two of them, which give 96.5 mV (signoff sim write_modes at
+   tt, 2026-12-23), with the control checks still 0 at every corner.
 
 Sense amplifier
 ---------------
@@ -509,7 +535,7 @@ Whole-macro run time (missed, third attempt)
    in CI at every corner, and the budget stays listed under macro-run-time
    with its profile in CPU time, Whole-macro run. The drivers have since been
    copied with one device for each group of fingers, which leaves the control
-   850 devices (CPU time, Fingered drivers in the control).
+   866 devices with the delay cells added since (CPU time, Fingered drivers in the control).
 
 Sixteen bits lost at sf at trtol=3
    With WL_WR widened, the whole-macro run at sf and trtol=3 read 496 of 512
@@ -632,6 +658,17 @@ Whole CI run past its time limit
    while the five whole-macro runs overlapped the others, with no paging
    in a vmstat reading at 20 minutes, and all eight cores busy to the end. CI is still over the
    60 minutes that the project holds it to.
+   Second fix: the control's large drivers became copies of the kit's cells
+   with one device for each group of equal fingers (1,194 devices down to
+   850, the control bench 311 s of CPU against 191 s at tt), and the
+   swing-level, write-mode, CE-glitch, write and droop benches moved to KLU
+   (CPU time, Fingered drivers in the control and Sparse solver on the
+   remaining benches). The whole CI run of 2026-12-23 22:38 on a clean clone
+   then took 59.7 minutes, with 58.4 minutes in the spec group, and the runs
+   of that group add up to 466 minutes of CPU, so the eight cores were busy
+   to the end. The five whole-macro runs took 188 of those minutes (34 to
+   41 minutes each against 27 alone), the minimum-swing search 84 and the
+   LRBL bench 45.
 
 Two RC ramps for WL_WR (supply difference, first attempt)
    A control that timed both edges of WL_WR from RC ramps (res_generic_nd or

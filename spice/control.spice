@@ -130,7 +130,12 @@ xwrite_setup1 write_turned VSS VSS VDD VDD write_setup1 sky130_fd_sc_hd__clkdlyb
 xwrite_setup2 write_setup1 VSS VSS VDD VDD write_setup2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwrite_return write_setup2 VSS VSS VDD VDD write_returned sky130_fd_sc_hd__inv_1
 xwrite_setup3 write_returned VSS VSS VDD VDD write_setup3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwrite_open write_setup3 VSS VSS VDD VDD write_open sky130_fd_sc_hd__clkdlybuf4s50_1
+* clkdlybuf4s15 rises and falls in about 130 ps alike. The two of them bring
+* the levelled delay past that of the slower edge, which the code-0 write
+* after a full-swing write needs to reach its tap less 10 mV.
+xwrite_setup4 write_setup3 VSS VSS VDD VDD write_setup4 sky130_fd_sc_hd__clkdlybuf4s15_1
+xwrite_setup5 write_setup4 VSS VSS VDD VDD write_setup5 sky130_fd_sc_hd__clkdlybuf4s15_1
+xwrite_open write_setup5 VSS VSS VDD VDD write_open sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * time the WLWR width on an RC ramp, buf_2 into the resistor, buf_1 sensing
 * Delay cells are about 2.5 times faster at 1.95 V than at 1.45 V, while the

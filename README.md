@@ -64,7 +64,7 @@ Design-review runs of the project's own:
 | The same, 1.95 V against 1.45 V, every sample | at most 50 mV | 67.2 to 144.1 mV | missed, listed | whole CI run of 2026-12-23 17:51, schematic |
 | CE low for 10 ns between two edges, then a low-swing write | the cell written | written at every corner | met | whole CI run of 2026-12-23 17:51, schematic |
 | Full-swing write from lines at VSS | drivers' energy per bit above C x VDD^2 of 330 fF | 143.5 fJ above (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
-| Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 1.3 mV at tt to 4.7 mV at ss | met | signoff sim swing_droop at each corner, 2026-12-23, schematic |
+| Back-to-back writes at code 7, sampled at WL_WR | swing droop, at most 25 mV | 1.5 mV at sf to 4.7 mV at ff | met | signoff sim swing_droop at each corner, 2026-12-23, schematic |
 | Absolute taps, sampled at WL_WR | line error, at most 10 mV | 11.6 mV at ff, 1.45 V, up to 68.7 mV at ff, 1.95 V | missed at every condition, listed | whole CI run of 2026-12-23 17:51, schematic |
 | Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -7.1 mV, settles at 90.93 mV (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
 | ASSIST low | full-swing line, at least 1.3 V | 1.58 V, cell written (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
