@@ -352,6 +352,13 @@ sigma at 1.95 V is 334.8 mV for a write of 1 and 328.6 mV for a write of 0,
 against 300 mV, and the shift from 1.45 to 1.95 V is 130.8 to 164.1 mV in
 every sample, against the 50 mV that one code step covers.
 
+With the write delay line levelled for rising and falling edges and
+lengthened by two clkdlybuf4s15 cells, the worst mean plus 4.5 times the worst
+sigma at 1.95 V over sf and fs at both temperature ends is 288.2 mV for a
+write of 1 and 279.6 mV for a write of 0, against 300 mV, and the shift from
+1.45 to 1.95 V is 67.2 to 140.8 mV (signoff sim minswing at sf and fs,
+30 samples, 2026-12-23).
+
 Swing reference
 ---------------
 

@@ -368,10 +368,11 @@ not use. The cases below are what the review showed.
        and its delay after DRVEN from clkdlybuf4s50 cells, which slow down at ss with the
        followers. The macro reads 512 of 512 bits at every corner with it.
      - Rows ``min_swing_high_*``, their goals and ``min_swing_supply_diff``.
-       The 1.95 V goal writing 1 is met with 276.7 mV. Open, listed in
-       signoff/pending after three attempts: the goal writing 0 is 305.0 mV
-       against 300 mV and the supply difference 67.2 to 144.1 mV against
-       50 mV (30 samples at sf and fs and both temperature ends, signoff sim
+       With the write delay line levelled and lengthened by two
+       clkdlybuf4s15 cells, both 1.95 V goals are met, with 288.2 mV writing
+       1 and 279.6 mV writing 0. Open, listed in signoff/pending after three
+       attempts: the supply difference, 67.2 to 140.8 mV against 50 mV
+       (30 samples at sf and fs and both temperature ends, signoff sim
        minswing, 2026-12-23), because a delay that covers the line at 1.95 V
        breaks write_time at ss.
    * - R14
