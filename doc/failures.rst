@@ -668,7 +668,9 @@ Whole CI run past its time limit
    of that group add up to 466 minutes of CPU, so the eight cores were busy
    to the end. The five whole-macro runs took 188 of those minutes (34 to
    41 minutes each against 27 alone), the minimum-swing search 84 and the
-   LRBL bench 45.
+   LRBL bench 45. The whole CI run of 2026-12-24 00:09 on a clean clone, with
+   the fixes of that run's two failures, took 59.3 minutes, with 58.1 in
+   the spec group. The margin against 60 minutes is small.
 
 Two RC ramps for WL_WR (supply difference, first attempt)
    A control that timed both edges of WL_WR from RC ramps (res_generic_nd or
