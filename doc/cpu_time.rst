@@ -728,6 +728,48 @@ energy 84.3 fJ against 85.8 fJ. The droop bench at ss takes 186 s against
 397 s and gives 4.6 mV against 4.7 mV (signoff sim write at tt and ss and
 signoff sim swing_droop at ss, 2026-12-23, with the levelled delay line).
 
+Profiles from ``rusage all`` (write bench at tt, -40 C, 81 ns or about 3.2
+cycles, runs of the sparse solver and of KLU with the earlier control; droop
+bench at ss, 192 ns or 8 writes, with the levelled delay line; signoff sim,
+2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Write, sparse
+     - Write, KLU
+     - Droop, sparse
+     - Droop, KLU
+   * - Accepted time points per cycle
+     - 363
+     - 363
+     - 306
+     - 306
+   * - Rejected time points per cycle
+     - 59
+     - 59
+     - 49
+     - 49
+   * - Iterations per accepted point
+     - 4.98
+     - 4.98
+     - 5.19
+     - 5.16
+   * - Matrix load time
+     - 110.5 s
+     - 55.8 s
+     - 262.1 s
+     - 142.1 s
+   * - Analysis time
+     - 186.0 s
+     - 74.0 s
+     - 387.1 s
+     - 176.0 s
+
+The time points and iterations are the same, so KLU saves only in the time
+per iteration.
+
 The other benches keep the sparse solver. KLU can be tried on them again once
 their initial states are set by ``.ic``, because their figures then no longer
 depend on where the operating point lands. The droop bench's swings moved by

@@ -6,40 +6,13 @@
 * scale their corner and mismatch shifts of Vth with the instance's width
 * (5.6% on buf_8 at ss). Like the kit's cells, the devices have no junction
 * areas.
-.subckt merged_buf_4 A VGND VNB VPB VPWR X
-* as buf_4's input stage, 1 finger
-xinput_n middle A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
-xinput_p middle A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1
-* as buf_4's output stage, 4 fingers
-xoutput_n X middle VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=4 m=4
-xoutput_p X middle VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=4 m=4
-.ends
-
-.subckt merged_buf_8 A VGND VNB VPB VPWR X
-* as buf_8's input stage, 3 fingers
-xinput_n middle A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=3 m=3
-xinput_p middle A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=3 m=3
-* as buf_8's output stage, 8 fingers
-xoutput_n X middle VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=8 m=8
-xoutput_p X middle VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=8 m=8
-.ends
-
-.subckt merged_buf_16 A VGND VNB VPB VPWR X
-* as buf_16's input stage, 6 fingers
-xinput_n middle A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=6 m=6
-xinput_p middle A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=6 m=6
-* as buf_16's output stage, 16 fingers
-xoutput_n X middle VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=16 m=16
-xoutput_p X middle VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=16 m=16
-.ends
-
-.subckt merged_clkbuf_8 A VGND VNB VPB VPWR X
-* as clkbuf_8's input stage, 2 fingers
-xinput_n middle A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 mult=2 m=2
-xinput_p middle A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=2 m=2
-* as clkbuf_8's output stage, 8 fingers
-xoutput_n X middle VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 mult=8 m=8
-xoutput_p X middle VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult=8 m=8
+.subckt merged_buffer A VGND VNB VPB VPWR X inputs=1 outputs=4 width=0.65
+* as the cell's input stage
+xinput_n middle A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W={width} mult={inputs} m={inputs}
+xinput_p middle A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult={inputs} m={inputs}
+* as the cell's output stage
+xoutput_n X middle VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W={width} mult={outputs} m={outputs}
+xoutput_p X middle VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 mult={outputs} m={outputs}
 .ends
 
 .subckt merged_xor2_2 A B VGND VNB VPB VPWR X
@@ -60,7 +33,7 @@ xstage2_down_nor X nor_ab VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 mult=2 
 + BIASEN RZ WLWR WLRD PCHL RDEN PCHGB SAE CEQ VDD VSS
 
 * buffer the clock, clkbuf_8 for 13 flops, two latches and the RZ gate
-xclock CLK VSS VSS VDD VDD clock merged_clkbuf_8
+xclock CLK VSS VSS VDD VDD clock merged_buffer inputs=2 outputs=8 width=0.42
 
 * capture the access inputs
 xce clock CE VSS VSS VDD VDD ce_q sky130_fd_sc_hd__dfxtp_1
@@ -113,8 +86,8 @@ xdone clock done_next VSS VSS VDD VDD done sky130_fd_sc_hd__dfxtp_1
 
 * force full swing for FULL, ASSIST low or the wake window, buf_4 for 120 fF
 xfull_flag full_q assist_q done VSS VSS VDD VDD full_flag sky130_fd_sc_hd__nand3b_1
-xfull_drive full_flag VSS VSS VDD VDD full_drive merged_buf_4
-xfullq full_drive VSS VSS VDD VDD FULLQ merged_buf_4
+xfull_drive full_flag VSS VSS VDD VDD full_drive merged_buffer inputs=1 outputs=4
+xfullq full_drive VSS VSS VDD VDD FULLQ merged_buffer inputs=1 outputs=4
 
 * delay the write
 * write_drive holds off DRVEN until FULLQ has settled. The setup cells and
@@ -155,38 +128,38 @@ xwrite_wordline write_close VSS VSS VDD VDD write_wordline sky130_fd_sc_hd__clkd
 
 * drive DRVEN with buf_8 for 190 fF, and BIASEN with buf_4 for 130 fF
 xwrite_pulse write_drive write_held VSS VSS VDD VDD write_pulse sky130_fd_sc_hd__xor2_1
-xdrive write_pulse VSS VSS VDD VDD drive_pulse merged_buf_8
-xdrven drive_pulse VSS VSS VDD VDD DRVEN merged_buf_8
+xdrive write_pulse VSS VSS VDD VDD drive_pulse merged_buffer inputs=3 outputs=8
+xdrven drive_pulse VSS VSS VDD VDD DRVEN merged_buffer inputs=3 outputs=8
 xbias write_pulse assist_q VSS VSS VDD VDD bias_pulse sky130_fd_sc_hd__and2_1
-xbias_drive bias_pulse VSS VSS VDD VDD bias_drive merged_buf_4
-xbiasen bias_drive VSS VSS VDD VDD BIASEN merged_buf_4
+xbias_drive bias_pulse VSS VSS VDD VDD bias_drive merged_buffer inputs=1 outputs=4
+xbiasen bias_drive VSS VSS VDD VDD BIASEN merged_buffer inputs=1 outputs=4
 
 * drive WLWR with buf_16 for 155 fF, so that the short pulse reaches VDD
 xwlwr_pulse write_open write_close VSS VSS VDD VDD wlwr_pulse merged_xor2_2
-xwlwr_drive wlwr_pulse VSS VSS VDD VDD wlwr_drive merged_buf_8
-xwlwr wlwr_drive VSS VSS VDD VDD WLWR merged_buf_16
+xwlwr_drive wlwr_pulse VSS VSS VDD VDD wlwr_drive merged_buffer inputs=3 outputs=8
+xwlwr wlwr_drive VSS VSS VDD VDD WLWR merged_buffer inputs=6 outputs=16
 
 * drive WEN until the falling clock, buf_8 for 40 fF
 xwen_pulse write_wordline write_held VSS VSS VDD VDD wen_pulse sky130_fd_sc_hd__xor2_1
-xwen wen_pulse VSS VSS VDD VDD WEN merged_buf_8
+xwen wen_pulse VSS VSS VDD VDD WEN merged_buffer inputs=3 outputs=8
 
 * return the global lines after a full-swing write, buf_4 for 120 fF
 * RZ waits for the DRVEN driver to fall rather than for a delay, so that the
 * pull-downs never overlap the drivers, and ends as soon as the clock rises.
 xlow_phase clock drive_pulse VSS VSS VDD VDD low_phase sky130_fd_sc_hd__nor2_1
 xrz_pulse low_phase ce_q we_q full_flag VSS VSS VDD VDD rz_pulse sky130_fd_sc_hd__and4_1
-xrz_drive rz_pulse VSS VSS VDD VDD rz_drive merged_buf_4
-xrz rz_drive VSS VSS VDD VDD RZ merged_buf_4
+xrz_drive rz_pulse VSS VSS VDD VDD rz_drive merged_buffer inputs=1 outputs=4
+xrz rz_drive VSS VSS VDD VDD RZ merged_buffer inputs=1 outputs=4
 
 * release the precharges, buf_4 for 100 and 120 fF, buf_8 for the 190 fF of RDEN
 xread_pulse read_toggle read_held VSS VSS VDD VDD read_pulse sky130_fd_sc_hd__xor2_1
 xpchl_n read_pulse VSS VSS VDD VDD pchl_n sky130_fd_sc_hd__inv_1
-xpchl_drive pchl_n VSS VSS VDD VDD pchl_drive merged_buf_4
-xpchl pchl_drive VSS VSS VDD VDD PCHL merged_buf_4
-xrden_drive read_pulse VSS VSS VDD VDD rden_drive merged_buf_8
-xrden rden_drive VSS VSS VDD VDD RDEN merged_buf_8
-xpchgb_drive read_pulse VSS VSS VDD VDD pchgb_drive merged_buf_4
-xpchgb pchgb_drive VSS VSS VDD VDD PCHGB merged_buf_4
+xpchl_drive pchl_n VSS VSS VDD VDD pchl_drive merged_buffer inputs=1 outputs=4
+xpchl pchl_drive VSS VSS VDD VDD PCHL merged_buffer inputs=1 outputs=4
+xrden_drive read_pulse VSS VSS VDD VDD rden_drive merged_buffer inputs=3 outputs=8
+xrden rden_drive VSS VSS VDD VDD RDEN merged_buffer inputs=3 outputs=8
+xpchgb_drive read_pulse VSS VSS VDD VDD pchgb_drive merged_buffer inputs=1 outputs=4
+xpchgb pchgb_drive VSS VSS VDD VDD PCHGB merged_buffer inputs=1 outputs=4
 
 * delay the read
 * read_wordline opens REN once the precharges are off. read_lrbl, read_settle
@@ -204,13 +177,13 @@ xread_close read_strobe VSS VSS VDD VDD read_close sky130_fd_sc_hd__dlygate4sd3_
 
 * drive REN until the falling clock, buf_8 for 40 fF
 xren_pulse read_wordline read_held VSS VSS VDD VDD ren_pulse sky130_fd_sc_hd__xor2_1
-xren ren_pulse VSS VSS VDD VDD REN merged_buf_8
+xren ren_pulse VSS VSS VDD VDD REN merged_buffer inputs=3 outputs=8
 
 * drive WLRD and SAE, buf_8 for 190 and 220 fF
 xwlrd_pulse read_sense read_close VSS VSS VDD VDD wlrd_pulse merged_xor2_2
-xwlrd_drive wlrd_pulse VSS VSS VDD VDD wlrd_drive merged_buf_8
-xwlrd wlrd_drive VSS VSS VDD VDD WLRD merged_buf_8
+xwlrd_drive wlrd_pulse VSS VSS VDD VDD wlrd_drive merged_buffer inputs=3 outputs=8
+xwlrd wlrd_drive VSS VSS VDD VDD WLRD merged_buffer inputs=3 outputs=8
 xsae_pulse read_strobe read_held VSS VSS VDD VDD sae_pulse merged_xor2_2
-xsae_drive sae_pulse VSS VSS VDD VDD sae_drive merged_buf_8
-xsae sae_drive VSS VSS VDD VDD SAE merged_buf_8
+xsae_drive sae_pulse VSS VSS VDD VDD sae_drive merged_buffer inputs=3 outputs=8
+xsae sae_drive VSS VSS VDD VDD SAE merged_buffer inputs=3 outputs=8
 .ends
