@@ -10,9 +10,7 @@ TOOLS := xschem ngspice signoff python3
 
 .PHONY: all netlists stimulus setup check-tools check-kit test checkerboard mismatch-split clean
 
-# Leave the crossings out, because their corners are run by hand one bench at a
-# time and a whole sign-off on them would repeat every bench at nine corners.
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(patsubst %,build/stimulus/%.sp,macro short calibrated calibrated_full)
 
 all: netlists stimulus

@@ -11,9 +11,10 @@ crossings, outside CI. Every figure below is from the schematic.
 Crossings
 ---------
 
-The crossings are corners of ``signoff/crossings.toml``, which includes the
-project's configuration and adds nothing but them. CI never runs it, because
-the ``test`` target of the Makefile leaves it out.
+The crossings are corners of ``crossings/crossings.toml``, which includes the
+project's configuration and adds nothing but them. It sits outside
+``signoff/``, so CI never signs it off. The runs of 02:43 to 03:04 were made
+while the same file sat in ``signoff/``.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +60,7 @@ You run one bench at one crossing from the project's root, for example:
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings.toml read --corner ss_high_supply -j 1 \
+   signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 \
        --at vdd=1.95 --at temp=-40 --out DIR
 
 Note that ``--at`` must repeat the crossing's own supply and temperature.
@@ -104,7 +105,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 622.3 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - bitcell8t
      - hold_snm
@@ -112,7 +113,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 622.3 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - assist (receiver)
      - lwr_offset
@@ -120,7 +121,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 36.62 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
    * - ss_high_supply
      - assist (receiver)
      - lwr_offset
@@ -128,7 +129,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -36.62 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -136,7 +137,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/minswing_ss_high_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -144,7 +145,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/minswing_ss_high_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -152,7 +153,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/minswing_ss_high_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -160,7 +161,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/minswing_ss_high_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -168,7 +169,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 mV
      - at most 50 mV
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/minswing_ss_high_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - sense_amp
      - sa_offset
@@ -176,7 +177,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -1.915 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml sa_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_high_supply`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - sense_amp
      - sense
@@ -184,7 +185,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim signoff/crossings.toml sense --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sense_ss_high_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sense_ss_high_supply`` (2026-12-24 02:55 UTC)
    * - ss_high_supply
      - swing_reference
      - swing_loop
@@ -192,7 +193,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 69.05 deg
      - at least 60 deg
      - holds
-     - ``signoff sim signoff/crossings.toml swing_loop --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_high_supply`` (2026-12-24 02:51 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_high_supply`` (2026-12-24 02:51 UTC)
    * - ss_high_supply
      - swing_reference
      - swing_startup
@@ -200,7 +201,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 201 ns
      - at most 400 ns
      - holds
-     - ``signoff sim signoff/crossings.toml swing_startup --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_high_supply`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_high_supply`` (2026-12-24 02:53 UTC)
    * - ss_high_supply
      - control, row decoder
      - control
@@ -208,7 +209,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim signoff/crossings.toml control --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/control_ss_high_supply`` (2026-12-24 02:43 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_control_ss_high_supply`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - control, row decoder
      - lrbl
@@ -216,7 +217,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2705 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lrbl_ss_high_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_lrbl_ss_high_supply`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - control, row decoder
      - lrbl
@@ -224,15 +225,15 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2316 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lrbl_ss_high_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_lrbl_ss_high_supply`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - column read path
      - read
      - read.t_access_ns
-     - 0.6961 ns
+     - 0.6994 ns
      - at most 4 ns
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/read_ss_high_supply`` (2026-12-24 02:49 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_read_ss_high_supply`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - column read path
      - read
@@ -240,7 +241,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/read_ss_high_supply`` (2026-12-24 02:49 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_read_ss_high_supply`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - column write path
      - write
@@ -248,15 +249,15 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.313 ns
      - at most 3 ns
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/write_ss_high_supply`` (2026-12-24 02:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_write_ss_high_supply`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - column write path
      - write
      - write.energy_local_fj
-     - 91.96 fJ
+     - 91.59 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/write_ss_high_supply`` (2026-12-24 02:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_write_ss_high_supply`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - bitcell8t
      - hold_snm
@@ -264,7 +265,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 410.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - bitcell8t
      - hold_snm
@@ -272,7 +273,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 410.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - assist (receiver)
      - lwr_offset
@@ -280,7 +281,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 19.63 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
    * - ff_low_supply
      - assist (receiver)
      - lwr_offset
@@ -288,7 +289,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -19.63 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -296,7 +297,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 151.3 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/minswing_ff_low_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -304,7 +305,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 153.4 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/minswing_ff_low_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -312,7 +313,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 222.2 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/minswing_ff_low_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -320,7 +321,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 223.7 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/minswing_ff_low_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -328,7 +329,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 70.87 mV
      - at most 50 mV
      - misses
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/minswing_ff_low_supply`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - sense_amp
      - sa_offset
@@ -336,7 +337,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -5.804 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml sa_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sa_offset_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sa_offset_ff_low_supply`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - sense_amp
      - sense
@@ -344,7 +345,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim signoff/crossings.toml sense --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sense_ff_low_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sense_ff_low_supply`` (2026-12-24 02:55 UTC)
    * - ff_low_supply
      - swing_reference
      - swing_loop
@@ -352,7 +353,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 73.03 deg
      - at least 60 deg
      - holds
-     - ``signoff sim signoff/crossings.toml swing_loop --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_loop_ff_low_supply`` (2026-12-24 02:51 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_loop_ff_low_supply`` (2026-12-24 02:51 UTC)
    * - ff_low_supply
      - swing_reference
      - swing_startup
@@ -360,7 +361,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1695 ns
      - at most 400 ns
      - misses
-     - ``signoff sim signoff/crossings.toml swing_startup --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_startup_ff_low_supply`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_startup_ff_low_supply`` (2026-12-24 02:54 UTC)
    * - ff_low_supply
      - control, row decoder
      - control
@@ -368,7 +369,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim signoff/crossings.toml control --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/control_ff_low_supply`` (2026-12-24 02:43 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_control_ff_low_supply`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - control, row decoder
      - lrbl
@@ -376,7 +377,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.3367 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lrbl_ff_low_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_lrbl_ff_low_supply`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - control, row decoder
      - lrbl
@@ -384,15 +385,15 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.8588 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lrbl_ff_low_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_lrbl_ff_low_supply`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - column read path
      - read
      - read.t_access_ns
-     - 1.382 ns
+     - 1.385 ns
      - at most 4 ns
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/read_ff_low_supply`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_read_ff_low_supply`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - column read path
      - read
@@ -400,7 +401,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/read_ff_low_supply`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_read_ff_low_supply`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - column write path
      - write
@@ -408,7 +409,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.202 ns
      - at most 3 ns
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/write_ff_low_supply`` (2026-12-24 02:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_write_ff_low_supply`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - column write path
      - write
@@ -416,7 +417,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 49.55 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/write_ff_low_supply`` (2026-12-24 02:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_write_ff_low_supply`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - bitcell8t
      - hold_snm
@@ -424,7 +425,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 500.6 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - bitcell8t
      - hold_snm
@@ -432,7 +433,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 500.6 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - assist (receiver)
      - lwr_offset
@@ -440,7 +441,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 11.43 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
    * - ff_slow_passives
      - assist (receiver)
      - lwr_offset
@@ -448,7 +449,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -12.01 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -456,7 +457,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 155.8 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/minswing_ff_slow_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -464,7 +465,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 157.1 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/minswing_ff_slow_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -472,7 +473,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 155.8 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/minswing_ff_slow_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -480,7 +481,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 157.1 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/minswing_ff_slow_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -488,7 +489,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 mV
      - at most 50 mV
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/minswing_ff_slow_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - sense_amp
      - sa_offset
@@ -496,7 +497,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -2.325 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml sa_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sa_offset_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sa_offset_ff_slow_passives`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - sense_amp
      - sense
@@ -504,7 +505,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim signoff/crossings.toml sense --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sense_ff_slow_passives`` (2026-12-24 02:56 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sense_ff_slow_passives`` (2026-12-24 02:56 UTC)
    * - ff_slow_passives
      - swing_reference
      - swing_loop
@@ -512,7 +513,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 71.24 deg
      - at least 60 deg
      - holds
-     - ``signoff sim signoff/crossings.toml swing_loop --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_loop_ff_slow_passives`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_loop_ff_slow_passives`` (2026-12-24 02:52 UTC)
    * - ff_slow_passives
      - swing_reference
      - swing_startup
@@ -520,7 +521,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 275 ns
      - at most 400 ns
      - holds
-     - ``signoff sim signoff/crossings.toml swing_startup --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_startup_ff_slow_passives`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_startup_ff_slow_passives`` (2026-12-24 02:54 UTC)
    * - ff_slow_passives
      - control, row decoder
      - control
@@ -528,7 +529,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim signoff/crossings.toml control --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/control_ff_slow_passives`` (2026-12-24 02:45 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_control_ff_slow_passives`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - control, row decoder
      - lrbl
@@ -536,7 +537,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2324 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lrbl_ff_slow_passives`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_lrbl_ff_slow_passives`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - control, row decoder
      - lrbl
@@ -544,15 +545,15 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.4476 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lrbl_ff_slow_passives`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_lrbl_ff_slow_passives`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - column read path
      - read
      - read.t_access_ns
-     - 0.8101 ns
+     - 0.8134 ns
      - at most 4 ns
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/read_ff_slow_passives`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_read_ff_slow_passives`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - column read path
      - read
@@ -560,23 +561,23 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/read_ff_slow_passives`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_read_ff_slow_passives`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - column write path
      - write
      - write.t_write_ns
-     - 1.055 ns
+     - 1.062 ns
      - at most 3 ns
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/write_ff_slow_passives`` (2026-12-24 02:48 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_write_ff_slow_passives`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - column write path
      - write
      - write.energy_local_fj
-     - 107.3 fJ
+     - 107.4 fJ
      - at most 95 fJ
      - misses
-     - ``signoff sim signoff/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/write_ff_slow_passives`` (2026-12-24 02:48 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_write_ff_slow_passives`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - bitcell8t
      - hold_snm
@@ -584,7 +585,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 450.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - bitcell8t
      - hold_snm
@@ -592,7 +593,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 450.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - assist (receiver)
      - lwr_offset
@@ -600,7 +601,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 29.59 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
    * - ss_fast_passives
      - assist (receiver)
      - lwr_offset
@@ -608,7 +609,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -29.59 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -616,7 +617,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 32.53 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/minswing_ss_fast_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -624,31 +625,31 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 35.2 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/minswing_ss_fast_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
      - minswing.vmin_high_mv
-     - 173.3 mV
+     - 176.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/minswing_ss_fast_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
      - minswing.vmin_high_mirror_mv
-     - 174.9 mV
+     - 178.0 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/minswing_ss_fast_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
      - minswing.vmin_supply_diff_mv
-     - 140.8 mV
+     - 143.9 mV
      - at most 50 mV
      - misses
-     - ``signoff sim signoff/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/minswing_ss_fast_passives`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - sense_amp
      - sa_offset
@@ -656,7 +657,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -5.006 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim signoff/crossings.toml sa_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_fast_passives`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - sense_amp
      - sense
@@ -664,7 +665,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim signoff/crossings.toml sense --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sense_ss_fast_passives`` (2026-12-24 02:56 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sense_ss_fast_passives`` (2026-12-24 02:56 UTC)
    * - ss_fast_passives
      - swing_reference
      - swing_loop
@@ -672,7 +673,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 71.06 deg
      - at least 60 deg
      - holds
-     - ``signoff sim signoff/crossings.toml swing_loop --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_fast_passives`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_fast_passives`` (2026-12-24 02:52 UTC)
    * - ss_fast_passives
      - swing_reference
      - swing_startup
@@ -680,7 +681,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - none
      - at most 400 ns
      - no value
-     - ``signoff sim signoff/crossings.toml swing_startup --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_fast_passives`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_fast_passives`` (2026-12-24 02:54 UTC)
    * - ss_fast_passives
      - control, row decoder
      - control
@@ -688,7 +689,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim signoff/crossings.toml control --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/control_ss_fast_passives`` (2026-12-24 02:45 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_control_ss_fast_passives`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - control, row decoder
      - lrbl
@@ -696,7 +697,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.5385 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lrbl_ss_fast_passives`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_lrbl_ss_fast_passives`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - control, row decoder
      - lrbl
@@ -704,15 +705,15 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.568 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim signoff/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lrbl_ss_fast_passives`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_lrbl_ss_fast_passives`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - column read path
      - read
      - read.t_access_ns
-     - 1.353 ns
+     - 1.292 ns
      - at most 4 ns
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/read_ss_fast_passives`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_read_ss_fast_passives`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - column read path
      - read
@@ -720,7 +721,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim signoff/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/read_ss_fast_passives`` (2026-12-24 02:50 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_read_ss_fast_passives`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - column write path
      - write
@@ -728,7 +729,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2.423 ns
      - at most 3 ns
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/write_ss_fast_passives`` (2026-12-24 02:48 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_write_ss_fast_passives`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - column write path
      - write
@@ -736,7 +737,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 41.29 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim signoff/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/write_ss_fast_passives`` (2026-12-24 02:48 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_write_ss_fast_passives`` (2026-12-24 03:47 UTC)
 
 At the two crossings at 1.95 V the second search of ``minswing`` runs at the
 same supply as the first, so its figures repeat the first search and the
@@ -746,10 +747,10 @@ Misses
 ------
 
 Local write energy at 1.95 V
-   At ``ff_slow_passives`` a write at code 5 takes 107.3 fJ per bit from the
-   slice's supply, against 95 fJ. The write itself works (1.05 ns). The
+   At ``ff_slow_passives`` a write at code 5 takes 107.4 fJ per bit from the
+   slice's supply, against 95 fJ. The write itself works (1.06 ns). The
    locked ff corner, at the same supply and temperature with low resistors
-   and capacitors, gives 108.2 fJ (``signoff sim signoff/crossings.toml write
+   and capacitors, gives 108.2 fJ (``signoff sim crossings/crossings.toml write
    --corner ff -j 1 --at vdd=1.95 --at temp=105``, 2026-12-24 03:04 UTC), and
    ``ss_high_supply`` gives 92.0 fJ, so the miss follows the supply rather
    than the passives. A copy of the ``ff_slow_passives`` deck with extra
@@ -799,7 +800,7 @@ Minimum swing from 1.45 to 1.95 V
    At ``ff_low_supply`` the lowest swing that writes rises from 151.3 mV
    (153.4 mV writing 0) at 1.45 V to 222.2 mV (223.7 mV) at 1.95 V, a
    difference of 70.9 mV. At ``ss_fast_passives`` it rises from 32.5 mV
-   (35.2 mV) to 173.3 mV (174.9 mV), a difference of 140.8 mV. Both are
+   (35.2 mV) to 176.5 mV (178.0 mV), a difference of 143.9 mV. Both are
    against one 50 mV step, which the calibration adds above the first passing
    code to cover the move to 1.95 V. A code calibrated at 1.45 V at these
    crossings can therefore fail to write once the supply rises. The search at
@@ -821,6 +822,14 @@ rows needs a mismatch run at each crossing, which was not made. No other
 bench was run at the crossings (``macro``, ``macro_tolerance``,
 ``write_modes``, ``swing_levels``, ``swing_droop``, ``swing_wake``,
 ``ce_glitch``, ``standby`` and ``calibrated``).
+
+After these runs the read delay line was shortened, so that SAE fires
+earlier and WL_RD ends with it. Every bench that includes the control
+(``control``, ``lrbl``, ``read``, ``write`` and ``minswing``) was run again at
+the four crossings between 03:40 and 03:55 UTC on the shortened line, and
+their rows above give those runs. The figures moved by less than 1%, with
+two exceptions at ``ss_fast_passives``. The read access fell from 1.353 to
+1.292 ns, and the 1.95 V search of ``minswing`` rose from 173.3 to 176.5 mV.
 
 The 44 runs took 1841 s of CPU, two at a time, from 02:43 to 02:58 UTC. The
 first ``hold_snm`` runs without and with ``--at``, the reference ``write``

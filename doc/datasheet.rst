@@ -86,7 +86,8 @@ capacitor, and end at the falling edge. Its intervals come from the control
 bench with the loads of 16 columns. The write rows are from signoff sim control
 at each corner on 2026-12-23, after the write delay line was levelled for
 rising and falling edges and lengthened by two clkdlybuf4s15 cells, and the
-read rows from the whole CI run of 2026-12-23 17:51:
+read rows from signoff sim control at each corner on 2026-12-24, after SAE
+was moved ahead and WL_WR's end joined to it:
 
 .. list-table::
    :header-rows: 1
@@ -134,29 +135,29 @@ read rows from the whole CI run of 2026-12-23 17:51:
      - 2.47
      - 1.62
    * - CLK rising to REN
-     - 0.83
+     - 0.82
      - 2.05
      - 0.65
      - 1.84
-     - 1.26
+     - 1.24
    * - REN to WL_RD
      - 1.11
-     - 1.75
+     - 1.78
      - 0.87
      - 3.08
      - 1.69
    * - REN to SAE
-     - 2.39
-     - 3.37
-     - 1.83
-     - 6.61
-     - 3.59
+     - 1.75
+     - 2.83
+     - 1.35
+     - 4.77
+     - 2.60
    * - SAE to the end of WL_RD
-     - 0.36
-     - 0.18
-     - 0.27
-     - 0.82
-     - 0.62
+     - 0.09
+     - 0.01
+     - 0.05
+     - -0.01
+     - 0.20
 
 The control bench checks 409 logic cases at each corner (captured FULL and
 ASSIST, the wake window, the order of the pulses and the return to VSS after
@@ -223,9 +224,15 @@ corner, and the calibrated code must itself write.
      - Lowest code
      - Calibrated code
    * - tt, 1.8 V, 25 C
+     - 0
+     - 1
+   * - ss, 1.45 V, -40 C
+     - 0
+     - 1
+   * - ff, 1.95 V, 105 C
      - 1
      - 2
-   * - ss, 1.45 V, -40 C
+   * - sf, 1.45 V, -40 C
      - 0
      - 1
    * - fs, 1.45 V, 105 C
@@ -241,39 +248,39 @@ rails over two:
    :header-rows: 1
 
    * - Part (fJ)
-     - Code 2
+     - Code 1
      - Full swing
    * - Global write lines
-     - 244
-     - 1213
+     - 210
+     - 1218
    * - Local lines and receiver
-     - 89
-     - 54
+     - 94
+     - 53
    * - VSSL and VSSR rails
-     - 54
-     - 54
+     - 53
+     - 55
    * - Control
-     - 232
-     - 244
+     - 243
+     - 249
    * - Swing reference
-     - 21
-     - 21
+     - 22
+     - 22
    * - Total
-     - 640
-     - 1586
+     - 622
+     - 1595
 
-A write at code 2 therefore takes 40.3% of a full-swing write, which meets the
-specification's 50% and misses the 35% stretch row.
+A write at code 1 therefore takes 38.98% of a full-swing write, which meets
+the specification's 50% and misses the 35% stretch row.
 
-The supply power is taken on the whole macro at code 2, after the preset pass
+The supply power is taken on the whole macro at code 1, after the preset pass
 that covers the wake window, over three writes and three reads alternating at
-40 MHz. Every read returns its word. All sources together draw 0.715 mW,
-against the specification's 0.6 mW (missed). VDD supplies 0.713 mW of it, a
-write cycle 11.6 pJ and a read cycle 24.0 pJ. In a 0-read the global read
-line falls to 427 mV.
+40 MHz. Every read returns its word. All sources together draw 0.565 mW,
+against the specification's 0.6 mW. VDD supplies 0.563 mW of it, a write cycle
+10.1 pJ and a read cycle 18.1 pJ. WL_RD ends as SAE fires, so a 0-read takes
+the global read line of column 0 down to 984 mV and no further.
 
-These figures come from signoff sim calibrated at tt, ss and fs, 2026-12-23,
-on the schematic. The bench was not run at ff and sf.
+These figures come from signoff sim calibrated at each corner on 2026-12-24,
+on the schematic.
 
 Minimum swing
 -------------

@@ -918,14 +918,30 @@ Ideal-line test case read 1 - data times the ramp
 Calibrated bench
 ----------------
 
-Supply power at the calibrated code (open)
-   The whole macro draws 0.715 mW at code 2, writes and reads alternating at
+Supply power at the calibrated code
+   The whole macro drew 0.715 mW at code 2, writes and reads alternating at
    40 MHz, against the specification's 0.6 mW (signoff sim calibrated at tt,
-   2026-12-23). A write cycle takes 11.6 pJ from VDD and a read cycle 24.0 pJ.
-   In a 0-read the global read line of column 0 falls to 427 mV, a swing of
-   1.37 V against the plan's 0.6 V, so the eight 0-reads of a checkerboard
-   word recharge about 6.5 pJ of line. Where the rest of the read goes is not
-   split, because the macro has one VDD. Open, listed in signoff/pending.
+   2026-12-23). A write cycle took 11.6 pJ from VDD and a read cycle 24.0 pJ.
+   The lean control's new write timing and wake circuit brought it to
+   0.668 mW at code 1 (first attempt, whole CI run of 2026-12-24 00:09), with
+   a write cycle of 10.1 pJ and a read cycle of 23.3 pJ.
+
+   Cause: a hand copy of the calibrated macro deck with one ammeter per block
+   (2026-12-24) gave 16.0 pJ of each read cycle to the sense amplifiers'
+   supply, which recharges GRBL through their precharge PMOS, against 3.8 pJ
+   to the control and 1.5 pJ to the assist cells. WL_RD stayed on for four
+   dlygate4sd3 delays, and SAE fired after three of them, so a 0-read took
+   GRBL from 1.80 V to 0.44 V at tt, where it had fallen 1.11 V by SAE. The
+   read bench gave at least 0.70 V by SAE at every corner and temperature end
+   (ss, 105 C), against the 100 mV that the latch needs.
+
+   Fix (second attempt): SAE fires one dlygate4sd3 and one dlygate4sd1 after
+   WL_RD instead of three dlygate4sd3, and WL_RD ends one dlygate4sd1 after
+   that, as SAE fires. GRBL has fallen 0.42 V (ss and fs, 105 C) to 1.05 V
+   (sf, -40 C) by SAE, and a 0-read swings it 0.81 V at tt (read bench at
+   every corner, 2026-12-24). The macro now draws 0.565 mW at code 1, with a
+   read cycle of 18.1 pJ and a write cycle of 10.1 pJ (signoff sim calibrated
+   at tt, 2026-12-24).
 
 Write energy against the stretch row (open)
    A write at code 2 takes 640 fJ per bit against 1586 fJ at full swing, 40.3%,

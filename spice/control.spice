@@ -164,16 +164,17 @@ xpchgb pchgb_drive VSS VSS VDD VDD PCHGB merged_buffer inputs=1 outputs=4
 * delay the read
 * read_wordline opens REN once the precharges are off. read_lrbl, read_settle
 * and read_sense open WLRD after LRBL of a 1-cell has fallen, at 4.5 sigma at
-* ss, -40 C. read_grbl1, read_grbl2 and read_strobe fire SAE past the 100 mV
-* point on GRBL, and read_close ends WLRD once the latch has resolved.
+* ss, -40 C. read_grbl and read_strobe fire SAE past the 100 mV point on GRBL.
+* read_close ends WLRD as SAE fires, within 0.2 ns either way, so GRBL holds
+* its level on its own capacitance while the latch resolves, and a 0-read
+* swings GRBL about 0.8 V at tt instead of 1.36 V.
 xread_wordline read_toggle VSS VSS VDD VDD read_wordline sky130_fd_sc_hd__clkdlybuf4s25_1
 xread_lrbl read_wordline VSS VSS VDD VDD read_lrbl sky130_fd_sc_hd__dlygate4sd3_1
 xread_settle read_lrbl VSS VSS VDD VDD read_settle sky130_fd_sc_hd__dlygate4sd1_1
 xread_sense read_settle VSS VSS VDD VDD read_sense sky130_fd_sc_hd__dlygate4sd3_1
-xread_grbl1 read_sense VSS VSS VDD VDD read_grbl1 sky130_fd_sc_hd__dlygate4sd3_1
-xread_grbl2 read_grbl1 VSS VSS VDD VDD read_grbl2 sky130_fd_sc_hd__dlygate4sd3_1
-xread_strobe read_grbl2 VSS VSS VDD VDD read_strobe sky130_fd_sc_hd__dlygate4sd3_1
-xread_close read_strobe VSS VSS VDD VDD read_close sky130_fd_sc_hd__dlygate4sd3_1
+xread_grbl read_sense VSS VSS VDD VDD read_grbl sky130_fd_sc_hd__dlygate4sd3_1
+xread_strobe read_grbl VSS VSS VDD VDD read_strobe sky130_fd_sc_hd__dlygate4sd1_1
+xread_close read_strobe VSS VSS VDD VDD read_close sky130_fd_sc_hd__dlygate4sd1_1
 
 * drive REN until the falling clock, buf_8 for 40 fF
 xren_pulse read_wordline read_held VSS VSS VDD VDD ren_pulse sky130_fd_sc_hd__xor2_1
