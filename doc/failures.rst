@@ -944,9 +944,12 @@ Supply power at the calibrated code
    at tt, 2026-12-24).
 
 Write energy against the stretch row (open)
-   A write at code 2 takes 640 fJ per bit against 1586 fJ at full swing, 40.3%,
-   which meets the 50% row but not the 35% stretch row (same run). The control
-   takes 232 fJ of it at either swing. Open, listed in signoff/pending.
+   A write at code 2 took 640 fJ per bit against 1586 fJ at full swing, 40.3%,
+   which meets the 50% row but not the 35% stretch row (signoff sim calibrated
+   at tt, 2026-12-23). With the levelled write delay line the calibrated code
+   at tt is 1, and a write takes 622 against 1595 fJ, 38.98% (signoff sim
+   calibrated at tt, 2026-12-24). The control takes 243 fJ of it at either
+   swing. Open, listed in signoff/pending.
 
 Cycle split charged the read's precharge to the write
    The first run split the macro's VDD energy by cycle from one falling edge to
