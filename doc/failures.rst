@@ -946,9 +946,9 @@ Supply power at the calibrated code
 Write energy against the stretch row (open)
    A write at code 2 took 640 fJ per bit against 1586 fJ at full swing, 40.3%,
    which meets the 50% row but not the 35% stretch row (signoff sim calibrated
-   at tt, 2026-12-23). With the levelled write delay line the calibrated code
-   at tt is 1, and a write takes 622 against 1595 fJ, 38.98% (signoff sim
-   calibrated at tt, 2026-12-24). The control takes 243 fJ of it at either
+   at tt, 2026-12-23). Since the whole CI run of 2026-12-24 00:09 the
+   calibrated code at tt is 1, and a write takes 622 against 1595 fJ, 38.98%
+   (signoff sim calibrated at tt, 2026-12-24). The control takes 243 fJ of it at either
    swing. Open, listed in signoff/pending.
 
 Cycle split charged the read's precharge to the write
