@@ -8,12 +8,13 @@ CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TOOLS := xschem ngspice signoff python3
 
-.PHONY: all netlists stimulus setup check-tools check-kit test checkerboard mismatch-split clean
+.PHONY: all netlists stimulus split setup check-tools check-kit test checkerboard mismatch-split clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := $(patsubst %,build/stimulus/%.sp,macro short calibrated calibrated_full)
+SPLIT := $(patsubst %,build/split/%.spice,slice column polarbias_sram)
 
-all: netlists stimulus
+all: netlists stimulus split
 
 setup:
 	@bash scripts/setup.sh
@@ -41,6 +42,12 @@ stimulus: $(STIMULUS)
 build/stimulus/%.sp: scripts/stimulus.py | check-tools
 	@mkdir -p build/stimulus
 	python3 scripts/stimulus.py $* $@
+
+# the macro's levels with each block's supply on a global net, for the standby bench
+split: $(SPLIT)
+
+$(SPLIT) &: scripts/split_supplies.py $(wildcard spice/*.spice) | check-tools
+	python3 scripts/split_supplies.py --source spice --out build/split
 
 # the checkerboard and its inverse on the whole macro at the typical corner
 checkerboard: setup all
