@@ -255,7 +255,7 @@ solver statistics at tt. Each finding is covered by the run named beside it.
      - Standby drew 17.1 uA at ff, 1.95 V, 105 C.
      - moderate
      - A breakdown by block, then the header and raised rails of DR9.
-     - Stretch row ``standby_leakage``. Not changed yet. The standby bench averaged the magnitude of a ringing supply current, and now averages each pin first: 2.21 uA at ff, 1.95 V, 105 C (whole CI run of 2026-12-22 20:03), still over the 2 uA stretch row.
+     - Stretch row ``standby_leakage``. The standby bench averaged the magnitude of a ringing supply current, and now averages each pin first. The breakdown by block is built. The macro draws 2.206 uA at ff, 1.95 V, 105 C, and the 256 cells take 1.971 uA of it, nearly all the off current of their pull-up PMOS (signoff sim standby and standby_cell at ff, 2026-12-24). The header and raised rails are not built, and the row is still missed.
 
 Review of the receiver header
 -----------------------------
