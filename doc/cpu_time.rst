@@ -718,7 +718,10 @@ Some examples:
 - In the read bench at 105 C, KLU left the data outputs (Q0 to Q15) at 0.81 V.
 - In the standby bench the sparse solver left bit cells of column 0 with Q and
   QB both at 0.83 V, and KLU put them at full levels, so the leakage measured
-  from 100 ns on comes from other stored data.
+  from 100 ns on comes from other stored data. The bench now writes every cell
+  from its forced local lines at the operating point and solves with KLU, and
+  it fails when a cell is left between the rails (Standby current, Start
+  state).
 
 The write and droop benches were then moved to KLU as well, because their
 moves come only from those start states, and the time halves. The write bench

@@ -819,6 +819,19 @@ Standby leakage taken from a ringing supply current
    settings), where the average supply current was 2.2 uA. Fix: each pin's
    current is averaged first, then the magnitudes are added.
 
+Standby cells at the latch midpoint
+   With the supply split by block, the standby bench's operating point left
+   row 0 of every column with Q and QB both at 0.88 V at ff, and the local
+   write lines at 0.84 V. Those cells then fell either way during the run, and
+   with KLU 128 cells ended off any pattern (hand runs, 2026-12-24). Forcing
+   the 512 storage nodes with ``.ic`` converged but took 8.6 to 10.6 minutes of
+   operating point, because ngspice clears the row of every forced node at
+   each iteration. A ``.nodeset`` on the cells or lines left 80 to 232 cells
+   off their stripe. Fix: the 16 write word lines and each column's local
+   lines are forced at the operating point, so every column writes its cells
+   in stripes, and the word lines are released at time 0. The bench prints
+   ``unset_cells`` and ``stripe_errors`` and fails when either is above 0.
+
 LRBL slack goal across corners
    A goal takes the worst mean and the worst sigma of its rows over every
    condition, so one goal over all corners paired the 0.36 ns mean slack of ff

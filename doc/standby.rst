@@ -265,3 +265,11 @@ take 0.1 V off the pull-up's drain voltage. The periphery's 0.236 uA is the
 most that the header can remove. A rough sum of the two benches' figures,
 not a run of the remedy, puts the macro with both at about 1.8 uA at ff,
 most of it the cells' pull-ups.
+
+The pull-up's own threshold matters far more. In a hand copy of the cell
+bench with ``pfet_01v8_hvt`` pull-ups, a cell drew 0.104 nA at ff instead of
+7.70 nA, and 7.7 pA at tt instead of 18.1 pA (2026-12-24). That would bring
+the array to about 0.027 uA and the macro to about 0.26 uA at ff. The change
+is not made, because the pull-up sets the hold margin, the write margin and
+the minimum swing, and those rows would all have to be run again on the new
+cell.

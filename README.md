@@ -52,7 +52,7 @@ took 71 minutes on 8 cores, unless the row names another run.
 | Hold SNM, mean minus 4.5 sigma | at least 150 mV | 239.8 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
 | Write energy at the calibrated code | at most 50% of full swing | 38.98%; stretch row 35% missed | tt | met | whole CI run of 2026-12-24 00:09, schematic |
 | Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.565 mW | tt | met | signoff sim calibrated at tt, 2026-12-24, schematic |
-| Standby leakage, stretch | at most 2 uA | 2.21 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-23 17:51, schematic |
+| Standby leakage, stretch | at most 2 uA | 2.206 uA, of which the 256 cells take 1.971 uA | ff, 1.95 V, 105 C | stretch, missed | signoff sim standby at ff, 2026-12-24, schematic |
 | Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 69.9 degrees | tt (72.8 at most elsewhere) | met | whole CI run of 2026-12-23 17:51, schematic |
 | Model against transistors, calibration logic | | not built | | listed | not run |
 
