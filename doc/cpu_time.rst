@@ -778,3 +778,41 @@ their initial states are set by ``.ic``, because their figures then no longer
 depend on where the operating point lands. The droop bench's swings moved by
 up to 1.7 mV each, so its droop figure is sensitive to that start to about
 2 mV.
+
+Standby bench
+-------------
+
+The standby bench now forces the word and local lines at the operating point
+and solves with KLU (Standby current, Start state). Its profile at ff comes
+from ``rusage all`` in the bench. The earlier deck ran under signoff sim on
+2026-12-24 at 02:42, and the new one in the whole CI run of 2026-12-24 04:30.
+The clock stops after two edges, so the figures are for the whole 200 ns run
+and not per cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier deck
+     - Lines forced, KLU
+   * - Subcircuit and parameter expansion
+     - 20.7 s
+     - 21.9 s
+   * - Accepted and rejected time points
+     - 479 and 10
+     - 480 and 12
+   * - Operating-point iterations
+     - 69
+     - 269
+   * - Transient iterations per time point
+     - 3.45
+     - 3.38
+   * - Matrix load time
+     - 44.3 s
+     - 105.7 s
+   * - Whole run
+     - 146.2 s
+     - 142.2 s
+
+The transient is shorter with KLU, and the operating point, which goes
+through gmin stepping with the forced lines, takes most of what it saves.

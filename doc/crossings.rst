@@ -105,7 +105,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 622.3 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - bitcell8t
      - hold_snm
@@ -113,7 +113,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 622.3 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - assist (receiver)
      - lwr_offset
@@ -121,7 +121,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 36.62 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:57 UTC)
    * - ss_high_supply
      - assist (receiver)
      - lwr_offset
@@ -129,7 +129,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -36.62 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_high_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:57 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -137,7 +137,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -145,7 +145,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -153,7 +153,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -161,7 +161,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 125.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - write_driver, bias_switch
      - minswing
@@ -169,7 +169,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 mV
      - at most 50 mV
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_minswing_ss_high_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_high_supply
      - sense_amp
      - sa_offset
@@ -177,7 +177,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -1.915 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_high_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_high_supply
      - sense_amp
      - sense
@@ -185,7 +185,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim crossings/crossings.toml sense --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/sense_ss_high_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:55 UTC)
    * - ss_high_supply
      - swing_reference
      - swing_loop
@@ -193,7 +193,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 69.05 deg
      - at least 60 deg
      - holds
-     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_high_supply`` (2026-12-24 02:51 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:51 UTC)
    * - ss_high_supply
      - swing_reference
      - swing_startup
@@ -201,7 +201,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 201 ns
      - at most 400 ns
      - holds
-     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_high_supply`` (2026-12-24 02:53 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 02:53 UTC)
    * - ss_high_supply
      - control, row decoder
      - control
@@ -209,7 +209,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim crossings/crossings.toml control --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_control_ss_high_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - control, row decoder
      - lrbl
@@ -217,7 +217,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2705 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_lrbl_ss_high_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - control, row decoder
      - lrbl
@@ -225,7 +225,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2316 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_lrbl_ss_high_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_high_supply -j 1 --samples 0 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - column read path
      - read
@@ -233,7 +233,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.6994 ns
      - at most 4 ns
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_read_ss_high_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - column read path
      - read
@@ -241,7 +241,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_read_ss_high_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_high_supply
      - column write path
      - write
@@ -249,7 +249,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.313 ns
      - at most 3 ns
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_write_ss_high_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_high_supply
      - column write path
      - write
@@ -257,7 +257,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 91.59 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40 --out /work/runs/me/x_write_ss_high_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_high_supply -j 1 --at vdd=1.95 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - bitcell8t
      - hold_snm
@@ -265,7 +265,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 410.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - bitcell8t
      - hold_snm
@@ -273,7 +273,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 410.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/hold_snm_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - assist (receiver)
      - lwr_offset
@@ -281,7 +281,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 19.63 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 02:57 UTC)
    * - ff_low_supply
      - assist (receiver)
      - lwr_offset
@@ -289,7 +289,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -19.63 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_low_supply`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 02:57 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -297,7 +297,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 151.3 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -305,7 +305,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 153.4 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -313,7 +313,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 222.2 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -321,7 +321,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 223.7 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - write_driver, bias_switch
      - minswing
@@ -329,7 +329,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 70.87 mV
      - at most 50 mV
      - misses
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_minswing_ff_low_supply`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_low_supply
      - sense_amp
      - sa_offset
@@ -337,7 +337,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -5.804 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sa_offset_ff_low_supply`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_low_supply
      - sense_amp
      - sense
@@ -345,7 +345,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim crossings/crossings.toml sense --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/sense_ff_low_supply`` (2026-12-24 02:55 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 02:55 UTC)
    * - ff_low_supply
      - swing_reference
      - swing_loop
@@ -353,7 +353,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 73.03 deg
      - at least 60 deg
      - holds
-     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_loop_ff_low_supply`` (2026-12-24 02:51 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 02:51 UTC)
    * - ff_low_supply
      - swing_reference
      - swing_startup
@@ -361,7 +361,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1695 ns
      - at most 400 ns
      - misses
-     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/crossings/swing_startup_ff_low_supply`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 02:54 UTC)
    * - ff_low_supply
      - control, row decoder
      - control
@@ -369,7 +369,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim crossings/crossings.toml control --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_control_ff_low_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - control, row decoder
      - lrbl
@@ -377,7 +377,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.3367 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_lrbl_ff_low_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - control, row decoder
      - lrbl
@@ -385,7 +385,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.8588 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_lrbl_ff_low_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_low_supply -j 1 --samples 0 --at vdd=1.45 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - column read path
      - read
@@ -393,7 +393,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.385 ns
      - at most 4 ns
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_read_ff_low_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - column read path
      - read
@@ -401,7 +401,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_read_ff_low_supply`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_low_supply
      - column write path
      - write
@@ -409,7 +409,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.202 ns
      - at most 3 ns
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_write_ff_low_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_low_supply
      - column write path
      - write
@@ -417,7 +417,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 49.55 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105 --out /work/runs/me/x_write_ff_low_supply`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_low_supply -j 1 --at vdd=1.45 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - bitcell8t
      - hold_snm
@@ -425,7 +425,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 500.6 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - bitcell8t
      - hold_snm
@@ -433,7 +433,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 500.6 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/hold_snm_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - assist (receiver)
      - lwr_offset
@@ -441,7 +441,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 11.43 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 02:57 UTC)
    * - ff_slow_passives
      - assist (receiver)
      - lwr_offset
@@ -449,7 +449,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -12.01 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/lwr_offset_ff_slow_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 02:57 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -457,7 +457,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 155.8 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -465,7 +465,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 157.1 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -473,7 +473,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 155.8 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -481,7 +481,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 157.1 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - write_driver, bias_switch
      - minswing
@@ -489,7 +489,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 mV
      - at most 50 mV
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_minswing_ff_slow_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:50 UTC)
    * - ff_slow_passives
      - sense_amp
      - sa_offset
@@ -497,7 +497,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -2.325 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sa_offset_ff_slow_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 02:58 UTC)
    * - ff_slow_passives
      - sense_amp
      - sense
@@ -505,7 +505,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim crossings/crossings.toml sense --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/sense_ff_slow_passives`` (2026-12-24 02:56 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 02:56 UTC)
    * - ff_slow_passives
      - swing_reference
      - swing_loop
@@ -513,7 +513,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 71.24 deg
      - at least 60 deg
      - holds
-     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_loop_ff_slow_passives`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 02:52 UTC)
    * - ff_slow_passives
      - swing_reference
      - swing_startup
@@ -521,7 +521,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 275 ns
      - at most 400 ns
      - holds
-     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/crossings/swing_startup_ff_slow_passives`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 02:54 UTC)
    * - ff_slow_passives
      - control, row decoder
      - control
@@ -529,7 +529,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim crossings/crossings.toml control --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_control_ff_slow_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - control, row decoder
      - lrbl
@@ -537,7 +537,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.2324 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_lrbl_ff_slow_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - control, row decoder
      - lrbl
@@ -545,7 +545,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.4476 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_lrbl_ff_slow_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ff_slow_passives -j 1 --samples 0 --at vdd=1.95 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - column read path
      - read
@@ -553,7 +553,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.8134 ns
      - at most 4 ns
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_read_ff_slow_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - column read path
      - read
@@ -561,7 +561,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_read_ff_slow_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 03:40 UTC)
    * - ff_slow_passives
      - column write path
      - write
@@ -569,7 +569,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.062 ns
      - at most 3 ns
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_write_ff_slow_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ff_slow_passives
      - column write path
      - write
@@ -577,7 +577,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 107.4 fJ
      - at most 95 fJ
      - misses
-     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105 --out /work/runs/me/x_write_ff_slow_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ff_slow_passives -j 1 --at vdd=1.95 --at temp=105`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - bitcell8t
      - hold_snm
@@ -585,7 +585,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 450.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - bitcell8t
      - hold_snm
@@ -593,7 +593,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 450.9 mV
      - at least 150 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/hold_snm_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml hold_snm --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - assist (receiver)
      - lwr_offset
@@ -601,7 +601,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 29.59 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:57 UTC)
    * - ss_fast_passives
      - assist (receiver)
      - lwr_offset
@@ -609,7 +609,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -29.59 mV
      - sigma at most 20 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/lwr_offset_ss_fast_passives`` (2026-12-24 02:57 UTC)
+     - ``signoff sim crossings/crossings.toml lwr_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:57 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -617,7 +617,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 32.53 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -625,7 +625,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 35.2 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -633,7 +633,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 176.5 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -641,7 +641,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 178.0 mV
      - at most 300 mV (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - write_driver, bias_switch
      - minswing
@@ -649,7 +649,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 143.9 mV
      - at most 50 mV
      - misses
-     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_minswing_ss_fast_passives`` (2026-12-24 03:50 UTC)
+     - ``signoff sim crossings/crossings.toml minswing --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:50 UTC)
    * - ss_fast_passives
      - sense_amp
      - sa_offset
@@ -657,7 +657,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - -5.006 mV
      - sigma at most 5.5 mV
      - not judged
-     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sa_offset_ss_fast_passives`` (2026-12-24 02:58 UTC)
+     - ``signoff sim crossings/crossings.toml sa_offset --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:58 UTC)
    * - ss_fast_passives
      - sense_amp
      - sense
@@ -665,7 +665,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 reads
      - at most 0 reads
      - holds
-     - ``signoff sim crossings/crossings.toml sense --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/sense_ss_fast_passives`` (2026-12-24 02:56 UTC)
+     - ``signoff sim crossings/crossings.toml sense --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:56 UTC)
    * - ss_fast_passives
      - swing_reference
      - swing_loop
@@ -673,7 +673,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 71.06 deg
      - at least 60 deg
      - holds
-     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_loop_ss_fast_passives`` (2026-12-24 02:52 UTC)
+     - ``signoff sim crossings/crossings.toml swing_loop --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:52 UTC)
    * - ss_fast_passives
      - swing_reference
      - swing_startup
@@ -681,7 +681,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - none
      - at most 400 ns
      - no value
-     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/crossings/swing_startup_ss_fast_passives`` (2026-12-24 02:54 UTC)
+     - ``signoff sim crossings/crossings.toml swing_startup --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 02:54 UTC)
    * - ss_fast_passives
      - control, row decoder
      - control
@@ -689,7 +689,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0 checks
      - at most 0 checks
      - holds
-     - ``signoff sim crossings/crossings.toml control --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_control_ss_fast_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml control --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - control, row decoder
      - lrbl
@@ -697,7 +697,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.5385 ns
      - at most 0.8 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_lrbl_ss_fast_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - control, row decoder
      - lrbl
@@ -705,7 +705,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 0.568 ns
      - at least 0 ns (mean row)
      - holds
-     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_lrbl_ss_fast_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml lrbl --corner ss_fast_passives -j 1 --samples 0 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - column read path
      - read
@@ -713,7 +713,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 1.292 ns
      - at most 4 ns
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_read_ss_fast_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - column read path
      - read
@@ -721,7 +721,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2 reads
      - at least 2 reads
      - holds
-     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_read_ss_fast_passives`` (2026-12-24 03:40 UTC)
+     - ``signoff sim crossings/crossings.toml read --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:40 UTC)
    * - ss_fast_passives
      - column write path
      - write
@@ -729,7 +729,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 2.423 ns
      - at most 3 ns
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_write_ss_fast_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:47 UTC)
    * - ss_fast_passives
      - column write path
      - write
@@ -737,7 +737,7 @@ a nominal offset, which is the systematic part, is printed but not judged.
      - 41.29 fJ
      - at most 95 fJ
      - holds
-     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40 --out /work/runs/me/x_write_ss_fast_passives`` (2026-12-24 03:47 UTC)
+     - ``signoff sim crossings/crossings.toml write --corner ss_fast_passives -j 1 --at vdd=1.45 --at temp=-40`` (2026-12-24 03:47 UTC)
 
 At the two crossings at 1.95 V the second search of ``minswing`` runs at the
 same supply as the first, so its figures repeat the first search and the

@@ -819,6 +819,18 @@ Standby leakage taken from a ringing supply current
    settings), where the average supply current was 2.2 uA. Fix: each pin's
    current is averaged first, then the magnitudes are added.
 
+Misses at the corner crossings (open)
+   The shortest bench of each block was run at four crossings of the
+   specification's ranges (Corner crossings). Three rows miss there. The
+   slice's local write energy is 107.4 fJ at ff, 1.95 V with slow passives and
+   108.2 fJ at ff, against 95 fJ, because the local lines' restore scales with
+   VDD squared, and the row is judged at tt. The swing reference at code 7
+   needs 1695 ns after the ramp at ff, 1.45 V, and never reaches its tap at ss
+   with fast passives, the output headroom limit of the listed swing rows.
+   The minimum swing rises 70.9 and 143.9 mV from 1.45 to 1.95 V at the two
+   1.45 V crossings, the gate-speed write timing of the listed supply row. No
+   fix yet. Each is listed in signoff/pending.
+
 Standby cells at the latch midpoint
    With the supply split by block, the standby bench's operating point left
    row 0 of every column with Q and QB both at 0.88 V at ff, and the local
