@@ -30,11 +30,11 @@ read.
 Timing
 ------
 
-The read and write figures below come from the whole CI run of 2026-12-23
-00:20 on a clean clone, on the schematic, and the control's intervals from the
-whole CI run of 2026-12-22 20:03, before the receiver's header added load on
-WL_WR. Read access is taken on a 0-read that directly follows a 1-read
-in the same column, and write time at code 5.
+The read and write figures below come from the read and write benches in the
+whole CI run of 2026-12-24 18:53 on a clean clone, on the schematic, and the
+control's intervals from the runs named above their own table. Read access is
+taken on a 0-read that directly follows a 1-read in the same column, and write
+time at code 5, as the later of the write of 1 and the write of 0.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +45,11 @@ in the same column, and write time at code 5.
      - Source
    * - Read access, RWL 50% to a 100 mV drop on GRBL
      - tt, 1.8 V, 25 C
-     - 1.03 ns
+     - 1.04 ns
      - read bench
    * -
      - ss, 1.45 V, -40 C / 105 C
-     - 1.35 / 1.44 ns
+     - 1.32 / 1.45 ns
      - read bench
    * -
      - ff, 1.95 V, 105 C
@@ -57,27 +57,27 @@ in the same column, and write time at code 5.
      - read bench
    * -
      - sf / fs, 1.45 V
-     - 2.62 / 1.62 ns
+     - 2.57 / 1.65 ns
      - read bench
    * - Write, WL_WR 50% to the cell flipping, code 5
      - tt, 1.8 V, -40 C / 105 C
-     - 0.98 / 1.01 ns
+     - 1.17 / 1.10 ns
      - write bench
    * -
      - ss, 1.45 V, -40 C / 105 C
-     - 1.96 / 1.68 ns
+     - 2.74 / 2.09 ns
      - write bench
    * -
      - ff, 1.95 V, -40 C / 105 C
-     - 0.69 / 0.77 ns
+     - 0.77 / 0.83 ns
      - write bench
    * -
      - sf, 1.45 V, -40 C / 105 C
-     - 2.46 / 1.66 ns
+     - 2.16 / 1.58 ns
      - write bench
    * -
      - fs, 1.45 V, -40 C / 105 C
-     - 1.73 / 1.52 ns
+     - 1.84 / 1.67 ns
      - write bench
 
 The control's pulses come from the rising clock edge through the kit's delay
@@ -180,49 +180,53 @@ control and swing reference divided over the 16 columns:
      - ss, 105 C
      - ff, 105 C
    * - Global write lines
-     - 202
-     - 162
-     - 269
+     - 339
+     - 276
+     - 434
    * - Local lines and receiver
-     - 70
-     - 45
-     - 92
+     - 73
+     - 48
+     - 108
    * - VSSL and VSSR rails
      - 53
      - 35
-     - 74
+     - 73
    * - Control
-     - 223
-     - 148
-     - 291
+     - 236
+     - 153
+     - 305
    * - Swing reference
-     - 21
+     - 22
      - 13
-     - 32
+     - 34
    * - Total
-     - 568
-     - 402
-     - 757
+     - 722
+     - 526
+     - 954
 
-These come from the whole CI run of 2026-12-23 00:20. The control's share
-includes the WL_WR and BIASEN loads of all 16 columns. At tt a low-swing write
-at code 5 takes 55.1% of a full-swing write (write_modes bench, same run).
+These come from the write bench in the whole CI run of 2026-12-24 18:53. The
+control's share includes the WL_WR and BIASEN loads of all 16 columns. At tt a
+low-swing write at code 5 takes 46.7% of a full-swing write that starts from
+lines at VSS (write_modes bench, same run).
 
 Calibrated code, write energy and power
 ---------------------------------------
 
-The calibrated bench finds the code that the calibration latches. On the
-write path it writes 0 at full swing, then 1 and 0 at a code, and bisects for
-the lowest code at which both writes flip the cell. The calibrated code is one
-step above it, and full swing follows code 7. The code search runs at every
-corner, and the calibrated code must itself write.
+The calibrated bench searches for a code on the write path. It writes 0 at
+full swing, then 1 and 0 at a code, and bisects for the lowest code at which
+both writes flip the cell. The calibrated code is one step above it, and full
+swing follows code 7. The code search runs at every corner, and the calibrated
+code must itself write. The search runs on one nominal write path, with no
+mismatch. On the whole macro at tt, a die with mismatch fails the checkerboard
+at code 0, so its calibration latches a higher code than this table gives.
+CODE must come from each die's own calibration, never from this table.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lowest code
-     - Calibrated code
+     - Lowest code, nominal write path
+     - Calibrated code, nominal write path
    * - tt, 1.8 V, 25 C
      - 0
      - 1
@@ -239,10 +243,11 @@ corner, and the calibrated code must itself write.
      - 0
      - 1
 
-At tt the write energy per bit at the calibrated code is compared with a
-full-swing write on the same bench, the swing reference included. The drivers,
-control and reference are divided over 32 bit writes, and the slice and its
-rails over two:
+The write energy and the supply power below are taken at code 1, the
+calibrated code of the nominal write path at tt. At tt the write energy per
+bit at code 1 is compared with a full-swing write on the same bench, the swing
+reference included. The drivers, control and reference are divided over 32
+bit writes, and the slice and its rails over two:
 
 .. list-table::
    :header-rows: 1

@@ -391,10 +391,11 @@ not use. The cases below are what the review showed.
      - The calibrated bench bisects the code on the write path in three
        trials and takes the power from a short whole-macro deck.
      - Rows ``write_energy_ratio``, ``supply_power`` and ``calibrated_code``.
-       At tt the bench finds code 1 and latches code 2, with a ratio of 40.3%
-       and 0.72 mW, and takes 679 s of one core (signoff sim calibrated at
-       tt, 2026-12-23, with seven other runs beside it). The power row is
-       missed and listed.
+       At tt the bench finds code 0 on its nominal write path, with no
+       mismatch, and takes code 1: a ratio of 38.98% and 0.565 mW, both met
+       (whole CI run of 2026-12-24 04:30). A die's calibration can latch a
+       higher code. The bench took 679 s of one core (signoff sim calibrated
+       at tt, 2026-12-23, with seven other runs beside it).
    * - R16
      - The write benches gave the global lines no initial level, so a
        full-swing write drew less than C x VDD^2 of its own line.
@@ -404,3 +405,22 @@ not use. The cases below are what the review showed.
      - Row ``full_swing_line_energy``. Met: 1212.5 fJ per bit against
        1069.2 fJ, and the ratio at code 5 moved from 55.1% to 46.4% (signoff
        sim write_modes at tt, 2026-12-23).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - D1
+     - The datasheet gave the nominal path's calibrated code as a die's, and
+       rows from a superseded run.
+     - moderate
+     - Corrected; CODE comes from each die's calibration.
+     - Rows from the whole CI run of 2026-12-24 18:53.

@@ -1026,3 +1026,35 @@ Missing output counted as read
    unknown vector and goes on, so every sample of that column counted as a
    wrong bit instead of stopping the run. Fix: each sample starts at -1, and a
    sample left there stops the bench with no count.
+
+Documents
+---------
+
+Calibrated code given as a die's code
+   The datasheet called the calibrated bench's code the code that the
+   calibration latches, and the README gave it with no condition. Cause: the
+   bench bisects the code on one nominal write path with no mismatch, while
+   the calibration writes both checkerboards on every cell of a die, where a
+   write often follows a low-swing write of the opposite data in the same
+   column. A whole-macro run at tt with a fixed-seed mismatch sample, made in
+   a review outside the project's benches and not repeated for this entry,
+   failed part of the checkerboard at code 0 and wrote it all at code 1, so
+   that die's calibration would latch code 2. Fix: the datasheet's table and
+   the README's row name the nominal write path, both say that CODE must come
+   from each die's own calibration, and the write energy and supply power
+   name code 1 as the nominal path's calibrated code.
+
+Timing and energy rows from a superseded run
+   The datasheet's read, write and code-5 energy rows came from the whole CI
+   run of 2026-12-23 00:20, before the write delay line was lengthened by two
+   clkdlybuf4s15 cells, WL_WR's width was put on an RC ramp, every write
+   sequence started from lines at VSS, and SAE was moved ahead. They gave a
+   write time of 1.96 ns at ss, 1.45 V, -40 C, where the write bench now gives
+   2.74 ns against 3 ns, and 568 fJ for a code-5 write at tt, -40 C, where it
+   now gives 722 fJ. The last sentence of the Energy section gave 55.1% for
+   code 5 against a full-swing write, from before the lines started at VSS,
+   which read as a miss of the 50% row. Cause: the rows were not taken again
+   when the circuit and the benches changed. Fix: the rows, the README's write
+   row and its code-5 energy row come from the read, write and write_modes
+   benches in the whole CI run of 2026-12-24 18:53, where code 5 takes 46.7%
+   of a full-swing write.

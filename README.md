@@ -46,12 +46,12 @@ took 71 minutes on 8 cores, unless the row names another run.
 | Checkerboard and inverse, whole macro (bits read right) | 512 at tt | 512 | tt | met | whole CI run of 2026-12-23 17:51, schematic |
 | The same at every corner | 512 | 512 at every corner | all five | met | whole CI run of 2026-12-23 17:51, schematic |
 | Read access, RWL to a 100 mV drop on GRBL, 0-read after a 1-read | at most 4 ns | 1.45 ns | ss, 1.45 V, 105 C (1.32 ns at -40 C) | met | whole CI run of 2026-12-24 04:30, schematic |
-| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.78 ns | ss, -40 C (0.80 ns and up elsewhere) | met | whole CI run of 2026-12-23 17:51, schematic |
+| Write, WL_WR to the cell flipping, code 5 | at most 3 ns | 2.74 ns | ss, -40 C (0.77 ns and up elsewhere) | met | whole CI run of 2026-12-24 18:53, schematic |
 | NS-LWR offset sigma, bias on | at most 20 mV | 10.7 mV | sf (10.3 mV at fs), 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
 | Minimum swing, mean plus 4.5 sigma | at most 300 mV | 201.3 mV writing 1, 225.6 mV writing 0 (far-end level 10 ns after DRVEN at the found VG) | sf and fs, both temperature ends, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
 | Hold SNM, mean minus 4.5 sigma | at least 150 mV | 239.8 mV | sf, 1.45 V, 105 C, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
-| Write energy at the calibrated code | at most 50% of full swing | 38.98%; stretch row 35% missed | tt | met | whole CI run of 2026-12-24 04:30, schematic |
-| Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.565 mW | tt | met | whole CI run of 2026-12-24 04:30, schematic |
+| Write energy at the calibrated code | at most 50% of full swing | 38.98% at code 1, the calibrated code of the nominal write path; stretch row 35% missed | tt | met | whole CI run of 2026-12-24 04:30, schematic |
+| Supply power, 40 MHz, writes and reads | at most 0.6 mW | 0.565 mW at code 1, the calibrated code of the nominal write path | tt | met | whole CI run of 2026-12-24 04:30, schematic |
 | Standby leakage, stretch | at most 2 uA | 2.206 uA, of which the 256 cells take 1.971 uA | ff, 1.95 V, 105 C | stretch, missed | whole CI run of 2026-12-24 04:30, schematic |
 | Swing loop phase margin, every code, boost off and held on | at least 60 degrees | 69.9 degrees | tt (72.8 at most elsewhere) | met | whole CI run of 2026-12-23 17:51, schematic |
 | Model against transistors, calibration logic | | not built | | listed | not run |
@@ -68,7 +68,7 @@ Design-review runs of the project's own:
 | Absolute taps, sampled at WL_WR | line error, at most 10 mV | 11.6 mV at ff, 1.45 V, up to 68.7 mV at ff, 1.95 V | missed at every condition, listed | whole CI run of 2026-12-23 17:51, schematic |
 | Full swing, then low swing at code 0 | start at most 20 mV, level 100 +/- 10 mV | starts at -7.1 mV, settles at 90.93 mV (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
 | ASSIST low | full-swing line, at least 1.3 V | 1.58 V, cell written (tt) | met | whole CI run of 2026-12-23 17:51, schematic |
-| Write energy split, code 5 | per bit | 568 fJ at tt, -40 C: global lines 202, local lines and receiver 70, rails 53, control 223, reference 21 | printed | whole CI run of 2026-12-23 00:20, schematic |
+| Write energy split, code 5 | per bit | 722 fJ at tt, -40 C: global lines 339, local lines and receiver 73, rails 53, control 236, reference 22 | printed | whole CI run of 2026-12-24 18:53, schematic |
 | Local lines and receiver, the header's guard | at most 95 fJ per bit | 74.7 and 85.8 fJ at tt, -40 and 105 C; the planted header fault is caught | met | whole CI run of 2026-12-23 17:51, schematic |
 | Sense offset sigma | at most 5.5 mV | 2.9 mV at tt, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
 | LRBL of a 1-read below 300 mV, mean plus 4.5 sigma | at most 0.8 ns | 0.70 ns at ss, 30 samples | met | whole CI run of 2026-12-23 17:51, schematic |
@@ -77,7 +77,7 @@ Design-review runs of the project's own:
 | Recovery after standby, with the wake boost | VG settled within 400 ns | 219 ns at tt, 402 ns at ff, 2.15 us at sf, 2.94 us at fs, 3.37 us at ss | met at tt, listed | whole CI run of 2026-12-23 17:51, schematic |
 | Wake boost ended after settling | at most 1% above the normal bias | 0.53% or less | met | whole CI run of 2026-12-23 17:51, schematic |
 | Start-up with CE rising with the supply | VG settled within 400 ns | 253 ns at tt, at the ramp's end at ff, 2.29 us at sf, no value at ss and fs | met at tt and ff, listed | whole CI run of 2026-12-23 17:51, schematic |
-| Calibrated code, one step above the lowest that writes both ways | at most 7 | 1 at tt, ss, sf and fs, 2 at ff | met | whole CI run of 2026-12-24 04:30, schematic |
+| Calibrated code, one step above the lowest that writes both ways | at most 7 | 1 at tt, ss, sf and fs, 2 at ff (nominal write path, no mismatch); CODE must come from each die's own calibration, never from this row | met | whole CI run of 2026-12-24 04:30, schematic |
 | Control logic cases (captured FULL and ASSIST, wake window, return to VSS) | 0 failed | 409 of 409 at every corner | met | whole CI run of 2026-12-23 17:51, schematic |
 | WL_WR width at trtol=2 against trtol=1, four-cycle macro run | at most 5% | 3.0%, no bit read differently | met | whole CI run of 2026-12-23 17:51, schematic |
 
